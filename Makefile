@@ -3,7 +3,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff main dac-schematic
+.PHONY: all netlists test signoff main schematics
 all: netlists cal
 
 test: all
@@ -16,8 +16,9 @@ signoff: all
 main: all
 	signoff sim signoff/siblna.toml top --corner tt
 
-dac-schematic:
-	python3 xschem/gen_bias_dac.py
+# the leaf schematics are typed out from the device lists in the generator
+schematics:
+	python3 xschem/gen_schematics.py
 
 netlists: $(NETLISTS)
 
