@@ -6,8 +6,8 @@ siblna bleed servo loop gain at codes 0 and 63
 .param code_low=0 code_high=63
 
 .subckt servo_rig VDD VSS B0 B1 B2 B3 B4 B5
-xdac VDD VSS IREF B0 B1 B2 B3 B4 B5 VSS VB VCAS VCASP VNREF VBUF bias_dac
-xcore VDD VSS RFIN OUT1 VB VCAS VCASP VNREF VSS VDD lna_core
+xdac VDD VSS IREF B0 B1 B2 B3 B4 B5 VSS VB VCAS VNREF VBUF IREP bias_dac
+xcore VDD VSS RFIN OUT1 VB VCAS VNREF lna_core
 xbuf VDD VSS OUT1 RFOUT VBUF rf_buffer
 iref VDD IREF 20u
 rsource RFIN VSS 50

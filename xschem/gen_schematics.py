@@ -85,8 +85,8 @@ def lna_core():
     sheet.capacitor("CIN", "RFIN", "G", 30, 30, 14, "25 pF, 14 ohm at 470 MHz")
     sheet.mos("nfet", "M1", "X", "G", "VSS", "VSS", 640, 0.18, 80,
               "110 mS at 9 mA; 8 um fingers, shared with MR and the replica legs")
-    sheet.mos("nfet", "M2", "OUT1", "VCAS", "X", "VSS", 240, 0.15, 32,
-              "2.7 mA from the servo; gm 35 mS against 6 mS at X")
+    sheet.mos("nfet", "M2", "OUT1", "VCAS", "X", "VSS", 480, 0.15, 64,
+              "2.9 mA from the servo; wide, gm 43 mS against 4 mS at X")
     sheet.resistor("r5", "RL1", "VDD", "OUT1", 2.4, "RL is two units, 104 ohm; each replica load is the same pair")
     sheet.resistor("r5", "RL2", "VDD", "OUT1", 2.4)
     sheet.resistor("r5", "RF", "OUT1", "F", 5.0, "356 ohm, with gm RL sets 16 dB and the match")
@@ -103,22 +103,20 @@ def lna_core():
               "cascode in its own n-well, body on source")
 
     sheet.group("bleed mirror and cascode bias")
-    sheet.resistor("r1", "RSP", "VDD", "SP", 3.4, "sixty times the bleed degeneration, so SP copies S1")
-    sheet.mos("plvt", "MP1", "P1R", "VBP", "SP", "VDD", 20, 0.35, 2, "1:60 of MB1")
-    sheet.mos("plvt", "MP2", "VBP", "VCASP", "P1R", "P1R", 26.7, 0.35, 4)
+    sheet.resistor("r5", "RSP", "VDD", "SP", 11.1, "forty times the bleed degeneration, so SP copies S1")
+    sheet.mos("plvt", "MP1", "P1R", "VBP", "SP", "VDD", 30, 0.35, 3, "1:40 of MB1")
+    sheet.mos("plvt", "MP2", "VBP", "VCASP", "P1R", "P1R", 40, 0.35, 4)
     sheet.resistor("r1", "RBF", "VBP", "VBPF", 12, "3 kohm into 5.4 pF keeps the drive chain's noise off the bleed")
     sheet.capacitor("CBF", "VDD", "VBPF", 30, 30, 3)
-    sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1.2, 1, 1,
+    sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1.2, 4, 1,
               "VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move")
-    for unit in range(4):
-        sheet.mos("nfet", f"MKQ{unit}", "VCASP", "VNREF", "VSS", "VSS", 2, 4, 1, "20 uA" if unit == 0 else None)
+    sheet.mos("nfet", "MKQ", "VCASP", "VNREF", "VSS", "VSS", 2, 4, 1, "5 uA, small beside MP1's current in RSP")
     sheet.capacitor("CCASP", "VDD", "VCASP", 30, 30, 2)
 
     sheet.group("servo drive")
-    sheet.mos("nfet", "MN1", "D1", "D1", "VSS", "VSS", 20, 0.5, 4)
-    sheet.mos("nfet", "MN2", "VBP", "D1", "VSS", "VSS", 20, 0.5, 4)
-    sheet.mos("pfet", "MD", "D1", "CTL", "SD", "VDD", 80, 0.15, 8, "degenerated, so the loop gain moves little over codes")
-    sheet.resistor("r1", "RDG", "VDD", "SD", 1)
+    sheet.mos("nfet", "MD", "VBP", "CTL", "SD", "VSS", 40, 0.5, 8,
+              "degenerated, so CTL stays 0.4 V or more below VDD at every bleed current")
+    sheet.resistor("r1", "RDG", "SD", "VSS", 0.5)
 
     sheet.group("servo amplifier")
     sheet.resistor("r1", "RS1", "OUT1", "SEN", 45, "sense 0.55 OUT1, which keeps the pair's tail above 0.1 V at slow")
@@ -127,11 +125,11 @@ def lna_core():
     sheet.resistor("r1", "RR1", "VDD", "REF", 52, "0.458 VDD, so OUT1 sits 0.167 VDD below VDD")
     sheet.resistor("r1", "RR2", "REF", "VSS", 44)
     sheet.mos("nfet", "MT", "TL", "VNREF", "VSS", "VSS", 8, 1, 4)
-    sheet.mos("nlvt", "MI1", "O1", "SEN", "TL", "VSS", 16, 1, 4, "low Vt pair")
-    sheet.mos("nlvt", "MI2", "CTL", "REF", "TL", "VSS", 16, 1, 4)
-    sheet.mos("pfet", "ML1", "O1", "O1", "VDD", "VDD", 8, 0.5, 2)
-    sheet.mos("pfet", "ML2", "CTL", "O1", "VDD", "VDD", 8, 0.5, 2)
-    sheet.capacitor("CC", "CTL", "VDD", 30, 30, 10, "dominant pole; returns to VDD so the bleed starts off")
+    sheet.mos("nlvt", "MI1", "O1", "REF", "TL", "VSS", 32, 2, 8, "low Vt pair, long for gain")
+    sheet.mos("nlvt", "MI2", "CTL", "SEN", "TL", "VSS", 32, 2, 8)
+    sheet.mos("pfet", "ML1", "O1", "O1", "VDD", "VDD", 16, 2, 4)
+    sheet.mos("pfet", "ML2", "CTL", "O1", "VDD", "VDD", 16, 2, 4)
+    sheet.capacitor("CC", "CTL", "VSS", 30, 30, 20, "dominant pole; returns to VSS so the bleed starts off")
     sheet.write("lna_core")
 
 
@@ -186,9 +184,10 @@ def bias_dac():
     sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 40, 0.15, 4)
 
     sheet.group("cascode bias")
-    sheet.mos("pfet", "MPC", "VCAS", "SUM", "VDD", "VDD", 16, 0.5, 2, "one fifth of the dac sum")
-    sheet.mos("nfet", "MC", "VCAS", "VCAS", "XT", "VSS", 1, 0.6, 1)
-    sheet.resistor("r1", "RX", "XT", "VSS", 5, "X rises 0.2 V from code 0 to 63, with M1's saturation voltage")
+    sheet.mos("pfet", "MPC", "VCAS", "QP", "VDD", "VDD", 4, 0.5, 1, "20 uA from the fixed buffer-bias mirror")
+    sheet.mos("nfet", "MC", "VCAS", "VCAS", "XT", "VSS", 2, 0.15, 1, "copy of M2 at its current density")
+    sheet.resistor("r1", "RX", "XT", "VSS", 96,
+                   "X held near 0.45 V at every code, where M1 output conductance stays small at code 63")
     sheet.capacitor("CCAS", "VCAS", "VSS", 30, 30, 1)
 
     sheet.group("buffer bias")
@@ -215,9 +214,9 @@ def gm_replica():
     sheet.group("delta chain")
     sheet.mos("nfet", "MKN", "KD", "VNREF", "KS", "VSS", 4, 4, 1, "10 uA")
     sheet.mos("nfet", "MKS", "KS", "CAL_EN", "VSS", "VSS", 4, 0.15)
-    sheet.mos("pfet", "MKP", "KD", "KD", "VDD", "VDD", 20, 0.5, 2)
+    sheet.mos("pfet", "MKP", "KD", "KD", "VDD", "VDD", 80, 2, 8, "long, so push and pull match within 1%")
     sheet.mos("pfet", "MKU", "KD", "CAL_EN", "VDD", "VDD", 1, 0.15)
-    sheet.mos("pfet", "MPU", "VGA", "KD", "VDD", "VDD", 20, 0.5, 2)
+    sheet.mos("pfet", "MPU", "VGA", "KD", "VDD", "VDD", 80, 2, 8)
     sheet.resistor("r1", "RD1", "VGA", "IREP", 14, "3.5 kohm each side, delta near 73 mV")
     sheet.resistor("r1", "RD2", "IREP", "VGB", 14)
     sheet.mos("nfet", "MDN", "VGB", "VNREF", "DS", "VSS", 4, 4, 1,
@@ -237,10 +236,10 @@ def gm_replica():
     sheet.group("threshold")
     for unit in range(1, 5):
         sheet.resistor("r1", f"RK{unit}", "DB" if unit == 1 else f"K{unit - 1}", "VRP" if unit == 4 else f"K{unit}",
-                       19, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
+                       18, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
     for unit in range(1, 5):
         sheet.resistor("r1", f"RN{unit}", "DA" if unit == 1 else f"N{unit - 1}", "VRN" if unit == 4 else f"N{unit}",
-                       19)
+                       18)
     sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 4, 4, 1)
     sheet.mos("nfet", "MTS", "TS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.write("gm_replica")

@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l33 lab=CAL_EN}
 C {devices/lab_pin.sym} 1420 -1030 0 0 {name=l34 lab=KS}
 C {devices/lab_pin.sym} 1420 -970 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1420 -1000 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -850 0 0 {name=MKP L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -850 0 0 {name=MKP L=2 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -82,6 +82,7 @@ C {devices/lab_pin.sym} 1380 -850 0 0 {name=l37 lab=KD}
 C {devices/lab_pin.sym} 1420 -880 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1420 -820 0 0 {name=l39 lab=KD}
 C {devices/lab_pin.sym} 1420 -850 0 0 {name=l40 lab=VDD}
+T {long, so push and pull match within 1%} 1460 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=MKU L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,7 +91,7 @@ C {devices/lab_pin.sym} 1380 -700 0 0 {name=l41 lab=CAL_EN}
 C {devices/lab_pin.sym} 1420 -730 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 1420 -670 0 0 {name=l43 lab=KD}
 C {devices/lab_pin.sym} 1420 -700 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -550 0 0 {name=MPU L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -550 0 0 {name=MPU L=2 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -176,36 +177,36 @@ C {devices/lab_pin.sym} 2100 -130 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l89 lab=DB}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l90 lab=VSS}
 T {threshold} 2800 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1180 0 0 {name=l91 lab=DB}
 C {devices/lab_pin.sym} 2800 -1120 0 0 {name=l92 lab=K1}
 C {devices/lab_pin.sym} 2780 -1150 0 0 {name=l93 lab=VSS}
 T {K is the ratio of RK to RD times the current ratio} 2840 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l94 lab=K1}
 C {devices/lab_pin.sym} 2800 -970 0 0 {name=l95 lab=K2}
 C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -880 0 0 {name=l97 lab=K2}
 C {devices/lab_pin.sym} 2800 -820 0 0 {name=l98 lab=K3}
 C {devices/lab_pin.sym} 2780 -850 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -730 0 0 {name=l100 lab=K3}
 C {devices/lab_pin.sym} 2800 -670 0 0 {name=l101 lab=VRP}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -580 0 0 {name=l103 lab=DA}
 C {devices/lab_pin.sym} 2800 -520 0 0 {name=l104 lab=N1}
 C {devices/lab_pin.sym} 2780 -550 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l106 lab=N1}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l107 lab=N2}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -280 0 0 {name=l109 lab=N2}
 C {devices/lab_pin.sym} 2800 -220 0 0 {name=l110 lab=N3}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=19 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -130 0 0 {name=l112 lab=N3}
 C {devices/lab_pin.sym} 2800 -70 0 0 {name=l113 lab=VRN}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l114 lab=VSS}
