@@ -1,5 +1,14 @@
+import re
+from collections import defaultdict
+
 import numpy as np
 from scipy.constants import k as BOLTZMANN
+
+PRINTED = re.compile(r"^\s*((?:on|in)oise\S*|frequency)\s*=\s*(\S*)\s*$")
+TOTALS = ("onoise_spectrum", "inoise_spectrum")
+
+# elements that the kit's device cells add below the instance that a schematic places
+KIT_INNER = re.compile(r"^(?:[mdqr]sky130_fd_pr__\w+|x0|rbody|rhead)$")
 
 
 def noise_figure_db(out_noise_total_v2_per_hz, out_noise_source_v2_per_hz, gain_from_emf, rs=50.0, t0=290.0):
@@ -41,3 +50,100 @@ def at(frequency_vector, values, f):
     if np.iscomplexobj(values):
         return complex(np.interp(f, frequency, values.real) + 1j * np.interp(f, frequency, values.imag))
     return float(np.interp(f, frequency, values))
+
+
+def printed_noise(text):
+    """Frequency and densities of a noise plot of one point, from the lines of `print all`.
+
+    Each line reads `name = value`. A density line that does not parse, a name
+    given twice, or a missing frequency or onoise_spectrum raises ValueError.
+    """
+    frequency = None
+    densities = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            if re.match(r"^\s*(?:on|in)oise\S*\s*=", line):
+                raise ValueError(f"garbled noise line '{line.strip()}'")
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"garbled noise line '{line.strip()}'") from None
+        if not np.isfinite(number) or (name != "frequency" and number < 0):
+            raise ValueError(f"noise line '{line.strip()}' holds no valid density")
+        if name == "frequency":
+            if frequency is not None:
+                raise ValueError("more than one frequency printed, so the plot is not of one point")
+            frequency = number
+        elif name in densities:
+            raise ValueError(f"{name} printed twice")
+        else:
+            densities[name] = number
+    if frequency is None:
+        raise ValueError("no frequency printed")
+    if "onoise_spectrum" not in densities:
+        raise ValueError("no onoise_spectrum printed")
+    return frequency, densities
+
+
+def element_totals(densities):
+    """Output noise of each element, its printed parts checked against its total.
+
+    ngspice prints an element's total (onoise_r.x1.rl) and its parts, named by a
+    further '.' or '_' (onoise_r.x1.rl_thermal, onoise.m.x1.m1.id). The element
+    totals must add up to onoise_spectrum.
+    """
+    names = {name[len("onoise") + 1:]: value for name, value in densities.items()
+             if name.startswith("onoise") and name not in TOTALS}
+    parts = defaultdict(float)
+    totals = {}
+    for name, value in names.items():
+        owner = next((name[:cut] for cut in (name.rfind("."), name.rfind("_"))
+                      if cut > 0 and name[:cut] in names), None)
+        if owner is None:
+            totals[name] = value
+        else:
+            parts[owner] += value
+    for name, value in parts.items():
+        if abs(value - totals[name]) > 1e-5 * totals[name] + 1e-12 * densities["onoise_spectrum"]:
+            raise ValueError(f"parts of {name} add up to {value:.4g}, not its total {totals[name]:.4g}")
+
+    spectrum = densities["onoise_spectrum"]
+    if not totals or abs(sum(totals.values()) - spectrum) > 1e-4 * spectrum:
+        raise ValueError(f"element noise adds up to {sum(totals.values()):.4g}, not onoise_spectrum {spectrum:.4g}")
+    return totals
+
+
+def device_of(element):
+    """Instance path of the device that holds an element (r.xdut.xcore.xrl.x0.rbody gives xdut.xcore.xrl)."""
+    path = element[2:] if element[1:2] == "." else element
+    names = path.split(".")
+    while len(names) > 1 and KIT_INNER.match(names[-1]):
+        names.pop()
+    return ".".join(names)
+
+
+def device_noise(densities):
+    """Output noise density of each device, the parts of its elements summed."""
+    devices = defaultdict(float)
+    for element, value in element_totals(densities).items():
+        devices[device_of(element)] += value
+    return dict(devices)
+
+
+def contributors(densities, source, count=5):
+    """The count largest devices other than source, each with its share of F - 1.
+
+    F - 1 is the output noise that the source's own share leaves, so the shares
+    of every device but the source add up to 1.
+    """
+    devices = device_noise(densities)
+    if source not in devices:
+        raise ValueError(f"no noise printed for the source {source}")
+    added = densities["onoise_spectrum"] - devices.pop(source)
+    if added <= 0:
+        raise ValueError("source share is the whole output noise")
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
+    return [(device, value / added) for device, value in ranked[:count]]

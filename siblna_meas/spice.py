@@ -29,6 +29,7 @@ FIGURE = re.compile(rf"^\s*({NAME})\s*=\s*({NUMBER})((?:\s+[A-Za-z_]\w*\s*=\s*\S
 FAILED_VALUE = re.compile(rf"^\s*({NAME})\s*=\s*(?:failed|[-+]?nan|[-+]?inf)\b", re.IGNORECASE)
 FAILED_MEAS = re.compile(rf"^\s*\.?meas(?:ure)?\s+\w+\s+({NAME})\s.*\bfailed!", re.IGNORECASE)
 FAILED_MEASURE_ERROR = re.compile(rf"^\s*Error:\s+measure\s+({NAME})\s", re.IGNORECASE)
+ANALYSIS_TEMPERATURE = re.compile(rf"^\s*Doing analysis at TEMP\s*=\s*({NUMBER})\b")
 
 
 def error_lines(text):
@@ -139,6 +140,11 @@ def require(text, names):
     if problems:
         raise SpiceError("measurements not available: " + ", ".join(problems))
     return result
+
+
+def analysis_temperatures(text):
+    """Temperature in C of every analysis that a log reports, in order."""
+    return [float(match.group(1)) for match in map(ANALYSIS_TEMPERATURE.match, text.splitlines()) if match]
 
 
 def read_raw(path, plot=None):

@@ -7,7 +7,8 @@ import pytest
 from scipy.constants import k as BOLTZMANN
 
 from siblna_meas import spice
-from siblna_meas.noise import at, noise_figure_db
+from siblna_meas.noise import (at, contributors, device_noise, device_of, element_totals, noise_figure_db,
+                               printed_noise)
 
 CASES = Path(__file__).parent / "cases"
 RS = 50.0
@@ -84,3 +85,90 @@ def test_noise_figure_from_ngspice_at_85_c(tmp_path):
 
     expected = 10 * math.log10(1 + 358.15 * 1000 / (GAIN**2 * 290 * RS))
     assert noise_figure_db(total, share, gain) == pytest.approx(expected, abs=1e-4)
+
+
+# contributions printed by `print all`
+
+def printed(rows):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in rows) + "\n"
+
+
+KIT_ROWS = [
+    ("frequency", 666e6),
+    ("onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8", 6.0e-18),
+    ("onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id", 4.0e-18),
+    ("onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf", 1.5e-18),
+    ("onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpb", 0.5e-18),
+    ("onoise_r.xdut.xcore.xrf.x0.rbody", 2.5e-18),
+    ("onoise_r.xdut.xcore.xrf.x0.rbody_thermal", 2.5e-18),
+    ("onoise_r.xdut.xcore.xrf.x0.rhead", 0.5e-18),
+    ("onoise_r.xdut.xcore.xrf.x0.rhead_thermal", 0.5e-18),
+    ("onoise.m.xdut.xbc0.x0.msky130_fd_pr__nfet_01v8", 1.0e-20),
+    ("onoise.m.xdut.xbc0.x0.msky130_fd_pr__nfet_01v8.id", 1.0e-20),
+    ("onoise_rsource", 5.0e-18),
+    ("onoise_rsource_thermal", 5.0e-18),
+    ("onoise_spectrum", 14.01e-18),
+]
+
+
+def test_devices_gather_their_parts_and_kit_elements():
+    frequency, densities = printed_noise(printed(KIT_ROWS))
+    assert frequency == 666e6
+    devices = device_noise(densities)
+    assert devices == pytest.approx({"xdut.xcore.xm1": 6e-18, "xdut.xcore.xrf": 3e-18, "xdut.xbc0": 1e-20,
+                                     "rsource": 5e-18})
+    assert device_of("m.x1.m1") == "x1.m1"
+    assert device_of("r.xdut.xcore.xrl.x0.rbody") == "xdut.xcore.xrl"
+    assert device_of("rsource") == "rsource"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_contributors_ranked_by_share_of_f_minus_1(order):
+    _, densities = printed_noise(printed(KIT_ROWS[::order]))
+    ranked = contributors(densities, "rsource", count=2)
+    assert [device for device, _ in ranked] == ["xdut.xcore.xm1", "xdut.xcore.xrf"]
+    assert [share for _, share in ranked] == pytest.approx([6 / 9.01, 3 / 9.01])
+
+
+def test_divider_shares_through_ngspice(tmp_path):
+    shutil.copy(CASES / "divider_noise.cir", tmp_path)
+    frequency, densities = printed_noise(spice.run("divider_noise.cir", tmp_path))
+    assert frequency == pytest.approx(666e6)
+    assert device_noise(densities)["r2"] == pytest.approx(4 * BOLTZMANN * 300.15 * 100, rel=1e-5)
+    ranked = contributors(densities, "rs")
+    assert ranked == [("r2", pytest.approx(100 / 109.375, rel=1e-5)), ("r1", pytest.approx(9.375 / 109.375, rel=1e-5))]
+
+
+def test_mos_parts_from_stored_log():
+    frequency, densities = printed_noise((CASES / "mos_noise.log").read_text())
+    assert frequency == 1e6
+    assert element_totals(densities)["m.x1.m1"] == pytest.approx(1.175063e-16)
+    assert set(device_noise(densities)) == {"x1.m1", "x1.rd", "d1", "rs"}
+    assert contributors(densities, "rs")[0] == ("x1.m1", pytest.approx(1.175063 / (1.199222 - 0.003137591), rel=1e-5))
+
+
+def test_broken_noise_print_is_refused():
+    good = printed(KIT_ROWS)
+    with pytest.raises(ValueError, match="garbled"):
+        printed_noise(good.replace("onoise_rsource = 5.000000e-18", "onoise_rsource = 5.0x-18"))
+    with pytest.raises(ValueError, match="garbled"):
+        printed_noise(good + "onoise_rload =\n")
+    with pytest.raises(ValueError, match="twice"):
+        printed_noise(good + "onoise_rsource = 5.000000e-18\n")
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        printed_noise(printed(KIT_ROWS[:-1]))
+    with pytest.raises(ValueError, match="no frequency"):
+        printed_noise(printed(KIT_ROWS[1:]))
+    with pytest.raises(ValueError, match="more than one frequency"):
+        printed_noise(printed(KIT_ROWS[:1]) + good)
+
+    # a lost part, and a lost element
+    _, densities = printed_noise(good.replace("id = 4.000000e-18", "id = 2.000000e-18"))
+    with pytest.raises(ValueError, match="parts of m.xdut.xcore.xm1"):
+        device_noise(densities)
+    _, densities = printed_noise(printed([row for row in KIT_ROWS if "xrf" not in row[0]]))
+    with pytest.raises(ValueError, match="not onoise_spectrum"):
+        device_noise(densities)
+    _, densities = printed_noise(good)
+    with pytest.raises(ValueError, match="rsrc"):
+        contributors(densities, "rsrc")

@@ -175,3 +175,12 @@ def test_command_fails_on_missing_figure():
 def test_command_fails_on_missing_log(tmp_path, capsys):
     assert spice.main(["figures", str(tmp_path / "absent.log"), "vpk"]) == 1
     assert "absent.log: cannot read log" in capsys.readouterr().err
+
+
+def test_analysis_temperatures_in_order(tmp_path):
+    text = "Doing analysis at TEMP = -30.000000 and TNOM = 27.000000\nx = 1\n Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n"
+    assert spice.analysis_temperatures(text) == [-30.0, 85.0]
+    assert spice.analysis_temperatures("Doing analysis at TEMP = \n") == []
+
+    shutil.copy(CASES / "amp85_noise.cir", tmp_path)
+    assert set(spice.analysis_temperatures(spice.run("amp85_noise.cir", tmp_path))) == {85.0}
