@@ -1,13 +1,21 @@
-from siblna_bench import NOMINAL_CODE, Corner, ac_gain, emit, trim
-from siblna_meas.rf import gain_db
+from siblna_bench import emit, main, trim
+from siblna_meas.rf import gain_at_db, gain_db
 
-corner = Corner()
-code = trim(corner)["code"]
+FREQUENCY = 666e6
 
-trimmed = ac_gain(corner, code, "gain")
-low, high = gain_db(trimmed["frequency"], trimmed["v(rfout)"], trimmed["v(rfin)"])
 
-untrimmed = ac_gain(corner, NOMINAL_CODE, "gain_untrimmed")
-low19, high19 = gain_db(untrimmed["frequency"], untrimmed["v(rfout)"], untrimmed["v(rfin)"])
+def measure(corner):
+    code = trim(corner).code
+    corner.run("gain", code=code)
 
-emit(code=code, gain_min_db=low, gain_max_db=high, untrimmed_gain_min_db=low19, untrimmed_gain_max_db=high19)
+    figures = {"code": code}
+    for raw, prefix in (("gain_trimmed.raw", ""), ("gain_untrimmed.raw", "untrimmed_")):
+        vectors = corner.raw(raw)
+        frequency, rfin, out1, rfout = (vectors[name] for name in ("frequency", "v(rfin)", "v(xdut.out1)", "v(rfout)"))
+        figures[prefix + "gain_min_db"], figures[prefix + "gain_max_db"] = gain_db(frequency, rfout, rfin)
+        figures[prefix + "core_gain_db"] = gain_at_db(frequency, out1, rfin, FREQUENCY)
+        figures[prefix + "buffer_gain_db"] = gain_at_db(frequency, rfout, out1, FREQUENCY)
+    emit(**figures)
+
+
+main(measure)

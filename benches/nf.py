@@ -1,26 +1,27 @@
-import numpy as np
-
-from siblna_bench import Corner, emit, read_raw, static_deck, trim
-from siblna_meas.noise import at, noise_figure_db
+from siblna_bench import emit, main, trim
+from siblna_meas.noise import contributors, device_noise, noise_figure_db, printed_noise
+from siblna_meas.spice import SpiceError
 
 FREQUENCY = 666e6
+SOURCE = "rsource"
 
-corner = Corner()
-code = trim(corner)["code"]
 
-# KLU breaks .noise, so this deck keeps the default sparse solver
-analysis = f"""op
-set sqrnoise
-noise v(RFOUT) vsource lin 3 {FREQUENCY * 0.99} {FREQUENCY * 1.01} 1
-setplot noise1
-write nf_noise.raw onoise_spectrum onoise_rsource
-ac lin 3 {FREQUENCY * 0.99} {FREQUENCY * 1.01}
-write nf_ac.raw v(rfout) v(source)"""
-corner.simulate("nf", static_deck(corner, code, analysis, ""))
-noise, _ = read_raw(corner.dir / "nf_noise.raw")
-ac, _ = read_raw(corner.dir / "nf_ac.raw")
+def measure(corner):
+    code = trim(corner).code
+    log = corner.run("nf", code=code)
+    frequency, densities = printed_noise(log)
+    ac = corner.raw("nf_ac.raw")
+    if abs(frequency - FREQUENCY) > 1e-9 * FREQUENCY or ac["frequency"].size != 1:
+        raise SpiceError(f"noise and gain must be taken at {FREQUENCY:g} Hz alone")
 
-gain = np.abs(ac["v(rfout)"] / ac["v(source)"])
-total = at(noise["frequency"], noise["onoise_spectrum"], FREQUENCY)
-source = at(noise["frequency"], noise["onoise_rsource"], FREQUENCY)
-emit(code=code, nf_666_db=noise_figure_db(total, source, at(ac["frequency"].real, gain, FREQUENCY)))
+    gain = abs(ac["v(rfout)"][0] / ac["v(source)"][0])
+    figure = noise_figure_db(densities["onoise_spectrum"], device_noise(densities)[SOURCE], gain)
+    emit(code=code, nf_666_db=figure)
+
+    excess = 10 ** (figure / 10) - 1
+    for device, share in contributors(densities, SOURCE):
+        name = device.removeprefix("xdut.")
+        print(f"contributor {name}: {share:.3f} of F - 1 ({share * excess:.3g})")
+
+
+main(measure)

@@ -1,15 +1,23 @@
-from siblna_bench import PERIOD, RELEASE, SETTLE, Corner, SpiceError, emit, trim
+from siblna_bench import PERIOD, SETTLE, check_settled, emit, main, search_result
 from siblna_meas.power import mean_power
+from siblna_meas.spice import SpiceError
 
 WINDOW = 0.5e-6
 
-corner = Corner()
-stop = RELEASE + 12 * PERIOD + SETTLE + WINDOW + 0.1e-6
-result = trim(corner, stop=stop, saves="i(vsupply)")
-start = result["t_done"] + SETTLE
-if start + WINDOW > stop:
-    raise SpiceError(f"DONE at {result['t_done']:.3g} s leaves no settled window before {stop:.3g} s")
 
-vectors = result["vectors"]
-power = mean_power(vectors["time"], vectors["i(vsupply)"], corner.vdd, start, start + WINDOW)
-emit(code=result["code"], power_mw=power * 1e3)
+def measure(corner):
+    corner.run("power")
+    vectors = corner.raw("power.raw")
+    result = search_result(corner, vectors)
+    t = vectors["time"]
+    start = result.done + SETTLE
+    stop = start + WINDOW
+    if stop > t[-1]:
+        raise SpiceError(f"DONE at {result.done * 1e6:.3g} us leaves no settled window before {t[-1] * 1e6:.3g} us")
+
+    power = mean_power(t, vectors["i(vsupply)"], corner.vdd, start, stop)
+    emit(code=result.code, power_mw=power * 1e3)
+    check_settled(corner, vectors, start, stop, (PERIOD,))
+
+
+main(measure)

@@ -1,49 +1,36 @@
 import numpy as np
 
-from siblna_bench import LOGIC_PINS, PERIOD, Corner, SpiceError, emit, read_search, search_deck, static_deck
+from siblna_bench import emit, main, search_result
 from siblna_meas import search as sar
+from siblna_meas.spice import SpiceError
 
-RELEASE = 20e-9
-HANDOVER = RELEASE + 2.3 * PERIOD
+# a held code lasts two clock periods, an edge's passing code well under a nanosecond
+SHORTEST_HOLD = 50e-9
+GUARD = 2e-9
 
-corner = Corner()
 
-# decision at every code, held static with CAL_EN high and the comparator in precharge
-sweep = """let index = 0
-while index lt 64
-  alterparam sweepcode = $&index
-  reset
-  op
-  let difference = v(xdut.vrp) - v(xdut.vrn)
-  echo sweep $&index $&difference
-  let index = index + 1
-end"""
-deck = static_deck(corner, 0, sweep, "").replace("* code held by", ".param sweepcode=0\n* code held by")
-for bit in range(6):
-    deck = deck.replace(f"vcode{bit} code{bit}_drive 0 0", f"vcode{bit} code{bit}_drive 0 {{vdd*(floor(sweepcode/{2 ** bit})%2)}}")
-deck = deck.replace("vcalen CAL_EN 0 0", "vcalen CAL_EN 0 {vdd}").replace("vclock CAL_CLK 0 0", "vclock CAL_CLK 0 {vdd}")
-if deck.count("sweepcode/") != 6 or "vcalen CAL_EN 0 {vdd}" not in deck or "vclock CAL_CLK 0 {vdd}" not in deck:
-    raise SpiceError("the sweep deck did not take the swept code, CAL_EN or the clock level")
-log = corner.simulate("sweep", deck)
-differences = {}
-for line in log.splitlines():
-    words = line.split()
-    if len(words) == 3 and words[0] == "sweep":
-        differences[int(float(words[1]))] = float(words[2])
-if sorted(differences) != list(range(64)):
-    raise SpiceError(f"the sweep gave decisions at {len(differences)} codes, not 64")
-decisions = [int(differences[code] > 0) for code in range(64)]
-reference = sar.sweep_reference(decisions)
+def measure(corner):
+    corner.run("search")
+    vectors = corner.raw("search.raw")
+    t = vectors["time"]
 
-# search started straight after the sweep's last code: the pins hold 63 with CAL_EN high
-# until the logic raises CAL_EN and applies its first trial code
-pins = LOGIC_PINS.split()
-handover = [f"b{pin.lower()} {pin} 0 v = time < {HANDOVER} ? {{vdd}} : v(L{pin})" for pin in pins]
-deck = search_deck(corner, RELEASE + 12 * PERIOD, extra="\n".join(handover), release=RELEASE, ramp=False,
-                   logic_pins=" ".join("L" + pin for pin in pins))
-corner.simulate("search", deck)
-result = read_search(corner, corner.dir / "search.raw", release=RELEASE)
-cycles = result["cycles"]
+    # sweep: the latched decision just before each code's hold ends
+    bits = np.array([vectors[f"v(code{bit})"] for bit in range(6)])
+    sweep = sar.code_runs(t, bits, corner.vdd, SHORTEST_HOLD)[:sar.CODE_COUNT]
+    held = [code for code, _, _ in sweep]
+    if held != list(range(sar.CODE_COUNT)):
+        raise SpiceError(f"the sweep held codes {held}, not 0 to 63 in order")
+    decisions = sar.sweep_decisions(sar.values_before_ends(t, vectors["v(cmp)"], sweep, GUARD), corner.vdd)
+    reference = sar.sweep_reference(decisions)
+    legs = [sar.values_before_ends(t, vectors[name], sweep, GUARD)
+            for name in ("v(xdut.xrep.vga)", "v(xdut.xrep.vgb)", "v(xdut.vb)")]
+    leg_error = sar.leg_bias_error(*legs)
 
-emit(code=result["code"], reference=reference, code_error_lsb=sar.code_error_lsb(result["code"], reference),
-     cycles=cycles)
+    # search started straight after code 63
+    result = search_result(corner, vectors)
+    emit(code=result.code, reference=reference, code_error_lsb=sar.code_error_lsb(result.code, reference),
+         cycles=result.cycles, leg_bias_error_mv=leg_error * 1e3)
+    print("decisions " + "".join(str(decision) for decision in decisions))
+
+
+main(measure)

@@ -1,36 +1,44 @@
-"""Deck writing and the transistor search shared by the command benches."""
 import os
+import shutil
 import sys
+from collections import namedtuple
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from siblna_meas import search as sar  # noqa: E402
-from siblna_meas.spice import SpiceError, read_raw, run  # noqa: E402
+from siblna_meas.settle import window_drift  # noqa: E402
+from siblna_meas.spice import SpiceError, analysis_temperatures, read_raw, run  # noqa: E402
 
+BENCHES = ROOT / "benches"
 PERIOD = 100e-9
-RAMP = 1e-6
-RELEASE = 2e-6
-SETTLE = 2e-6
 NOMINAL_CODE = 19
+
+# six time constants of a bias network of up to 0.6 us
+SETTLE = 3.6e-6
+SETTLED_V = 1e-3
+
+Search = namedtuple("Search", "code release done cycles")
 
 
 class Corner:
-    def __init__(self):
+    """The signoff corner and sample of this run, and a folder to simulate it in."""
+
+    def __init__(self, directory=None, temp=None):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                    if not os.environ.get(name)]
         if missing:
             raise SpiceError("not started by signoff: " + ", ".join(missing) + " unset")
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.dir = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
+        self.temp = temp
+        self.dir = Path(directory or os.environ["SIGNOFF_DIR"])
         self.dir.mkdir(parents=True, exist_ok=True)
         (self.dir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset filetype=ascii\n")
+
         logic = ROOT / "build/cal/siblna_cal.vvp"
         if not logic.is_file():
             raise SpiceError(f"{logic} is missing; run make cal")
@@ -39,127 +47,84 @@ class Corner:
             link.unlink()
         link.symlink_to(logic)
 
-    def includes(self):
-        return "\n".join([
-            f".include {self.header}",
+    def at(self, temp, label):
+        """This corner at another temperature, in a folder of its own."""
+        corner = Corner(self.dir / label, temp)
+        corner.name = f"{self.name} at {temp:g} C"
+        return corner
+
+    def include(self, params):
+        lines = [f"* written by benches/siblna_bench.py for the {self.name} corner", f".include {self.header}"]
+        if self.temp is not None:
+            lines += ["* after the header, so that it replaces the corner's own .temp", f".temp {self.temp:g}"]
+        lines += [
             f".include {self.netlist}",
             f".include {ROOT / 'spice/siblna.spice'}",
-        ])
+            f".include {ROOT / 'spice/siblna_cal.spice'}",
+        ]
+        lines += [f".param {name}={value}" for name, value in params.items()]
+        return "\n".join(lines) + "\n"
 
-    def simulate(self, name, text, timeout_s=900):
-        deck = self.dir / f"{name}.cir"
-        deck.write_text(text)
-        return run(deck, self.dir, timeout_s=timeout_s)
+    def run(self, deck, timeout_s=900, **params):
+        """Runs benches/DECK.cir here, completed by corner.inc, and returns its log."""
+        shutil.copyfile(BENCHES / f"{deck}.cir", self.dir / f"{deck}.cir")
+        (self.dir / "corner.inc").write_text(self.include(params))
+        log = run(f"{deck}.cir", self.dir, timeout_s=timeout_s)
+        if self.temp is not None:
+            temperatures = analysis_temperatures(log)
+            if not temperatures or any(abs(value - self.temp) > 1e-6 for value in temperatures):
+                raise SpiceError(f"{deck}.cir ran at {temperatures} C, not at {self.temp:g} C")
+        return log
 
-
-def supplies(vdd_ramp=True):
-    ramp = f"pwl(0 0 {RAMP} {{vdd}})" if vdd_ramp else "dc {vdd}"
-    return "\n".join([
-        "* supply through its bond wire resistance, reference current from the bench",
-        f"vsupply supply 0 {ramp}",
-        "rsupply supply VDD 0.2",
-        "vground VSS 0 0",
-        f"iref VDD IREF {'pwl(0 0 ' + str(RAMP) + ' 20u)' if vdd_ramp else 'dc 20u'}",
-    ])
-
-
-def static_code(code, cal_en=0):
-    lines = ["* code held by a driver with a real edge and output resistance"]
-    for bit in range(6):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"vcode{bit} code{bit}_drive 0 {level}")
-        lines.append(f"rcode{bit} code{bit}_drive CODE{bit} 200")
-    lines.append(f"vcalen CAL_EN 0 {'{vdd}' if cal_en else '0'}")
-    lines.append("vclock CAL_CLK 0 0")
-    return "\n".join(lines)
+    def raw(self, name):
+        vectors, _ = read_raw(self.dir / name)
+        return vectors
 
 
-LOGIC_PINS = "CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN"
+def search_result(corner, vectors):
+    """Code, reset release, DONE and cycle count of a transient with the logic in d_cosim."""
+    threshold = corner.vdd / 2
+    try:
+        t = vectors["time"]
+        release = sar.first_rise(t, vectors["v(rst_n)"], threshold, "RST_N")
+        done = sar.first_rise(t, vectors["v(done)"], threshold, "DONE")
+        code = sar.code_from_bits([vectors[f"v(code{bit})"][-1] for bit in range(6)], corner.vdd)
+    except KeyError as missing:
+        raise SpiceError(f"{corner.name}: vector {missing} was not saved") from None
+    except ValueError as failure:
+        raise SpiceError(f"{corner.name}: {failure}, so the logic did not run its search") from None
+    return Search(code, release, done, sar.cycles_to_done(release, done, PERIOD))
 
 
-def search_deck(corner, stop, extra="", saves="", tone="", release=RELEASE, ramp=True, logic_pins=LOGIC_PINS):
-    """Power-up, reset release and the search, with the logic in d_cosim."""
-    return f"""* siblna power-up and calibration
-{corner.includes()}
-.include {ROOT / 'spice/siblna_cal.spice'}
-
-{supplies(vdd_ramp=ramp)}
-
-* clock and power-on reset through real source impedances
-vclock clock_drive 0 pulse(0 {{vdd}} {PERIOD / 2} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
-rclock clock_drive CAL_CLK 100
-vreset reset_drive 0 pwl(0 0 {release} 0 {release + 200e-12} {{vdd}})
-rreset reset_drive RST_N 100
-
-* input source and mixer load
-vsource source 0 {tone if tone else 'dc 0'}
-rsource source RFIN 50
-cmixer RFOUT 0 1p
-rmixer RFOUT 0 1k
-
-xlogic CAL_CLK RST_N CMP {logic_pins} DONE siblna_cal_dig
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
-{extra}
-.save v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(RST_N) {saves}
-.control
-tran 0.2n {stop} 0 1n
-write search.raw
-.endc
-.end
-"""
-
-
-def read_search(corner, raw_path, release=RELEASE):
-    vectors, _ = read_raw(raw_path)
-    t = vectors["time"]
-    done = vectors["v(done)"]
-    high = np.nonzero(done > corner.vdd / 2)[0]
-    if high.size == 0:
-        raise SpiceError(f"{corner.name}: DONE never rose, so the logic did not run")
-    t_done = float(t[high[0]])
-    moved = np.abs(vectors["v(cal_en)"]).max() > corner.vdd / 2
-    if not moved:
+def trim(corner):
+    """Runs the transistor search from power-up and returns where it settled."""
+    corner.run("trim")
+    vectors = corner.raw("trim.raw")
+    if vectors["v(cal_en)"].max() < corner.vdd / 2:
         raise SpiceError(f"{corner.name}: CAL_EN never rose, so the logic did not run")
-    end = -1
-    bits = [float(vectors[f"v(code{bit})"][end]) for bit in range(6)]
-    code = sar.code_from_bits(bits, corner.vdd)
-    return {"code": code, "t_done": t_done, "vectors": vectors,
-            "cycles": sar.cycles_to_done(release, t_done, PERIOD)}
+    return search_result(corner, vectors)
 
 
-def trim(corner, stop=RELEASE + 14 * PERIOD, saves="", tone=""):
-    """Runs the transistor search from power-up and returns the code it settles on."""
-    corner.simulate("search", search_deck(corner, stop, saves=saves, tone=tone))
-    return read_search(corner, corner.dir / "search.raw")
+def check_settled(corner, vectors, start, stop, periods):
+    """Prints how far the cycle means of M1's gate and OUT1 move across the window, and fails past 1 mV."""
+    t = vectors["time"]
+    gate = abs(window_drift(t, vectors["v(xdut.xcore.g)"], start, stop, periods))
+    out1 = abs(window_drift(t, vectors["v(xdut.out1)"], start, stop, periods))
+    emit(g_drift_mv=gate * 1e3, out1_drift_mv=out1 * 1e3)
+    if max(gate, out1) >= SETTLED_V:
+        raise SpiceError(
+            f"{corner.name}: the core is not settled from {start * 1e6:.3g} to {stop * 1e6:.3g} us "
+            f"(G moves {gate * 1e3:.3g} mV and OUT1 {out1 * 1e3:.3g} mV, the limit is {SETTLED_V * 1e3:g} mV)"
+        )
 
 
 def emit(**figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
-def static_deck(corner, code, analysis, saves, mixer=True, source="vsource source 0 dc 0 ac 1\nrsource source RFIN 50"):
-    """The whole circuit held at one code with CAL_EN low, for small-signal analyses."""
-    load = "cmixer RFOUT 0 1p\nrmixer RFOUT 0 1k" if mixer else ""
-    return f"""* siblna at code {code}
-{corner.includes()}
-
-{supplies(vdd_ramp=False)}
-{static_code(code)}
-{source}
-{load}
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
-.control
-{analysis}
-.endc
-.end
-"""
-
-
-def ac_gain(corner, code, name):
-    analysis = f"""op
-ac lin 40 470e6 862e6
-write {name}.raw v(rfin) v(rfout) v(source)"""
-    corner.simulate(name, static_deck(corner, code, analysis, ""))
-    vectors, _ = read_raw(corner.dir / f"{name}.raw")
-    return vectors
+def main(measure):
+    try:
+        measure(Corner())
+    except (SpiceError, ValueError) as failure:
+        sys.exit(f"error: {failure}")

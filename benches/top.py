@@ -1,19 +1,31 @@
-from siblna_bench import PERIOD, RELEASE, SETTLE, Corner, SpiceError, emit, trim
-from siblna_meas.tone import tone_gain_db
+from siblna_bench import PERIOD, SETTLE, check_settled, emit, main, search_result
+from siblna_meas.spice import SpiceError
+from siblna_meas.tone import tone_amplitude, tone_gain_db
 
 FREQUENCY = 666e6
-TONE_START = RELEASE + 12 * PERIOD + SETTLE - 0.2e-6
-WINDOW_START = RELEASE + 12 * PERIOD + SETTLE
-WINDOW = 20 / FREQUENCY
+WINDOW = 0.4e-6
 
-corner = Corner()
-stop = WINDOW_START + WINDOW + 5e-9
-tone = f"sin(0 20m {FREQUENCY} {TONE_START})"
-result = trim(corner, stop=stop, saves="v(RFIN) v(RFOUT)", tone=tone)
-if result["t_done"] + SETTLE > WINDOW_START:
-    raise SpiceError(f"DONE at {result['t_done']:.3g} s is too late to settle before the tone window")
 
-vectors = result["vectors"]
-gain = tone_gain_db(vectors["time"], vectors["v(rfin)"], vectors["v(rfout)"], FREQUENCY,
-                    WINDOW_START, WINDOW_START + WINDOW)
-emit(code=result["code"], cycles=result["cycles"], tone_gain_db=gain)
+def measure(corner):
+    corner.run("top")
+    vectors = corner.raw("top.raw")
+    result = search_result(corner, vectors)
+    t, rfin, rfout = vectors["time"], vectors["v(rfin)"], vectors["v(rfout)"]
+    start = result.done + SETTLE
+    stop = start + WINDOW
+    if stop > t[-1]:
+        raise SpiceError(f"DONE at {result.done * 1e6:.3g} us leaves no settled window before {t[-1] * 1e6:.3g} us")
+
+    # the tone must be on across the whole window
+    edge = 8 / FREQUENCY
+    first = tone_amplitude(t, rfin, FREQUENCY, start, start + edge)
+    last = tone_amplitude(t, rfin, FREQUENCY, stop - edge, stop)
+    if abs(first - last) > 0.01 * max(first, last):
+        raise SpiceError(f"the input tone is {first * 1e3:.3g} mV at the window's start and {last * 1e3:.3g} mV at its end")
+
+    gain = tone_gain_db(t, rfin, rfout, FREQUENCY, start, stop)
+    emit(code=result.code, cycles=result.cycles, tone_gain_db=gain)
+    check_settled(corner, vectors, start, stop, (PERIOD, 1 / FREQUENCY))
+
+
+main(measure)

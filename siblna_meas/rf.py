@@ -1,3 +1,5 @@
+from collections import namedtuple
+
 import numpy as np
 import skrf
 
@@ -28,10 +30,32 @@ def gain_db(frequency, vout, vin, band=BAND):
     return float(gain.min()), float(gain.max())
 
 
-def s11_max_db(frequency, s11, band=BAND):
-    """Highest 20 log10|S11| within the band, edges included."""
+def gain_at_db(frequency, vout, vin, f):
+    """20 log10|vout/vin| at the swept point f, which must be one of the points."""
+    frequency = np.real(np.asarray(frequency))
+    vout = np.asarray(vout)
+    vin = np.asarray(vin)
+    if frequency.ndim != 1 or vout.shape != frequency.shape or vin.shape != frequency.shape:
+        raise ValueError("frequency, output and input must be vectors of equal length")
+    match = np.nonzero(np.abs(frequency - f) <= 1e-9 * f)[0]
+    if match.size != 1:
+        raise ValueError(f"{f:g} Hz is not a swept point")
+    index = match[0]
+    if vin[index] == 0:
+        raise ValueError(f"input voltage is zero at {f:g} Hz")
+    return float(20 * np.log10(np.abs(vout[index] / vin[index])))
+
+
+def s11_max(frequency, s11, band=BAND):
+    """Highest 20 log10|S11| within the band, edges included, and its frequency."""
     mask = band_mask(frequency, band)
-    return float(np.max(20 * np.log10(np.abs(np.asarray(s11)[mask]))))
+    frequency = np.real(np.asarray(frequency))[mask]
+    s11 = np.asarray(s11)
+    if s11.shape != mask.shape:
+        raise ValueError("frequency and S11 vectors must be of equal length")
+    reflection = 20 * np.log10(np.abs(s11[mask]))
+    worst = int(np.argmax(reflection))
+    return float(reflection[worst]), float(frequency[worst])
 
 
 def network(frequency, s):
@@ -42,19 +66,26 @@ def network(frequency, s):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0)
 
 
+Stability = namedtuple("Stability", "k_min k_min_frequency delta_max delta_max_frequency")
+
+
 def rollett(frequency, s, band=None):
-    """Lowest Rollett K and highest |Delta| of a two-port in 50 ohm.
+    """Lowest Rollett K and highest |Delta| of a two-port in 50 ohm, each with its frequency.
 
     s has shape (n, 2, 2). Every frequency point counts unless a band is given.
     """
     two_port = network(frequency, s)
+    f = two_port.f
     k = two_port.stability
     delta = np.abs(two_port.s[:, 0, 0] * two_port.s[:, 1, 1] - two_port.s[:, 0, 1] * two_port.s[:, 1, 0])
     if band is not None:
-        mask = band_mask(two_port.f, band)
-        k = k[mask]
-        delta = delta[mask]
-    return float(np.min(k)), float(np.max(delta))
+        mask = band_mask(f, band)
+        f, k, delta = f[mask], k[mask], delta[mask]
+    if np.any(np.isnan(k)) or np.any(np.isnan(delta)):
+        raise ValueError("K or Delta is not a number at some frequency")
+    low = int(np.argmin(k))
+    high = int(np.argmax(delta))
+    return Stability(float(k[low]), float(f[low]), float(delta[high]), float(f[high]))
 
 
 def s_from_ngspice(vectors):

@@ -40,10 +40,36 @@ def test_gain_db_needs_points_in_band():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_s11_max_db_within_band(order):
+def test_s11_max_within_band_with_its_frequency(order):
     inside = np.array([-20.0, -12.0, -9.0])[::order]
     s11 = 10 ** (np.concatenate([[-1.0], inside, [-0.5]]) / 20) * np.exp(1j)
-    assert rf.s11_max_db(FREQUENCY, s11) == pytest.approx(-9.0)
+    worst, frequency = rf.s11_max(FREQUENCY, s11)
+    assert worst == pytest.approx(-9.0)
+    assert frequency == (862e6 if order == 1 else 470e6)
+
+
+def test_s11_max_refuses_unequal_vectors():
+    with pytest.raises(ValueError, match="equal length"):
+        rf.s11_max(FREQUENCY, np.full(4, 0.1))
+
+
+def test_gain_at_a_swept_point():
+    frequency = np.array([470e6, 666e6, 862e6])
+    vin = np.array([0.5, 0.5j, -0.5])
+    vout = vin * np.array([1.0, 10 ** (16 / 20), 2.0]) * np.exp(-1j)
+    assert rf.gain_at_db(frequency, vout, vin, 666e6) == pytest.approx(16.0)
+    assert rf.gain_at_db(frequency, vin, vout, 666e6) == pytest.approx(-16.0)
+    assert rf.gain_at_db(frequency, vout, vin, 862e6) == pytest.approx(20 * np.log10(2))
+
+
+def test_gain_at_refuses_a_missing_point_or_input():
+    frequency = np.array([470e6, 666e6, 862e6])
+    with pytest.raises(ValueError, match="not a swept point"):
+        rf.gain_at_db(frequency, np.ones(3), np.ones(3), 660e6)
+    with pytest.raises(ValueError, match="input voltage is zero"):
+        rf.gain_at_db(frequency, np.ones(3), np.array([1.0, 0.0, 1.0]), 666e6)
+    with pytest.raises(ValueError, match="equal length"):
+        rf.gain_at_db(frequency, np.ones(2), np.ones(3), 666e6)
 
 
 # stability
@@ -51,14 +77,14 @@ def test_s11_max_db_within_band(order):
 def test_rollett_matched_attenuator():
     a = 10 ** (-3 / 20)
     s = two_port([0, 0], [a, a], [a, a], [0, 0])
-    k_min, delta_max = rf.rollett([1e8, 1e9], s)
+    k_min, _, delta_max, _ = rf.rollett([1e8, 1e9], s)
     assert k_min == pytest.approx((1 + a**4) / (2 * a**2))
     assert delta_max == pytest.approx(a**2)
 
 
 def test_rollett_unstable_two_port():
     s = two_port([0.9], [0.2], [3.0], [0.9])
-    k_min, delta_max = rf.rollett([5e8], s)
+    k_min, _, delta_max, _ = rf.rollett([5e8], s)
     assert k_min == pytest.approx((1 - 0.81 - 0.81 + 0.21**2) / (2 * 0.6))
     assert k_min < 1
     assert delta_max == pytest.approx(0.21)
@@ -68,10 +94,11 @@ def test_rollett_unstable_two_port():
 def test_rollett_worst_point_at_either_end(order):
     s = two_port([0.9, 0.1, 0.0][::order], [0.2, 0.1, 0.05][::order], [3.0, 2.0, 1.0][::order], [0.9, 0.1, 0.0][::order])
     k, delta = own_rollett(s)
-    k_min, delta_max = rf.rollett([1e8, 5e8, 1e9], s)
+    k_min, k_frequency, delta_max, delta_frequency = rf.rollett([1e8, 5e8, 1e9], s)
     assert k_min == pytest.approx(k.min())
     assert delta_max == pytest.approx(delta.max())
     assert k_min == pytest.approx(-0.5759 / 1.2)
+    assert k_frequency == delta_frequency == (1e8 if order == 1 else 1e9)
 
 
 def test_rollett_agrees_with_own_formula():
@@ -79,10 +106,13 @@ def test_rollett_agrees_with_own_formula():
     s = (generator.normal(size=(20, 2, 2)) + 1j * generator.normal(size=(20, 2, 2))) * 0.6
     frequency = np.linspace(1e8, 2e9, 20)
     k, delta = own_rollett(s)
-    assert rf.rollett(frequency, s) == pytest.approx((k.min(), delta.max()))
+    worst = rf.rollett(frequency, s)
+    assert (worst.k_min, worst.delta_max) == pytest.approx((k.min(), delta.max()))
+    assert (worst.k_min_frequency, worst.delta_max_frequency) == (frequency[k.argmin()], frequency[delta.argmax()])
     band = (470e6, 862e6)
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    assert rf.rollett(frequency, s, band=band) == pytest.approx((k[inside].min(), delta[inside].max()))
+    worst = rf.rollett(frequency, s, band=band)
+    assert (worst.k_min, worst.delta_max) == pytest.approx((k[inside].min(), delta[inside].max()))
 
 
 # ngspice sp output
@@ -103,16 +133,16 @@ def test_attenuator_from_stored_sp_raw():
     s = rf.s_from_ngspice(vectors)
     a = abs(s[0, 1, 0])
     assert 20 * np.log10(a) == pytest.approx(-3.0, abs=0.01)
-    k_min, delta_max = rf.rollett(vectors["frequency"], s)
+    k_min, _, delta_max, _ = rf.rollett(vectors["frequency"], s)
     assert k_min == pytest.approx((1 + a**4) / (2 * a**2), rel=1e-6)
     assert delta_max == pytest.approx(a**2, rel=1e-6)
-    assert rf.s11_max_db(vectors["frequency"], s[:, 0, 0], band=(1e6, 1e9)) < -80
+    assert rf.s11_max(vectors["frequency"], s[:, 0, 0], band=(1e6, 1e9))[0] < -80
 
 
 def test_attenuator_through_ngspice(tmp_path):
     shutil.copy(CASES / "attenuator_sp.cir", tmp_path)
     spice.run("attenuator_sp.cir", tmp_path)
     vectors, _ = spice.read_raw(tmp_path / "attenuator_sp_raw.txt")
-    k_min, delta_max = rf.rollett(vectors["frequency"], rf.s_from_ngspice(vectors))
+    k_min, _, delta_max, _ = rf.rollett(vectors["frequency"], rf.s_from_ngspice(vectors))
     assert k_min == pytest.approx(1.2482, abs=1e-3)
     assert delta_max == pytest.approx(0.5012, abs=1e-3)
