@@ -1,0 +1,53 @@
+siblna gain at the codes trimmed at -30, 27 and 85 C, at the temperature of this run
+.include corner.inc
+.param code={code_room}
+.csparam code_cold={code_cold}
+.csparam code_room={code_room}
+.csparam code_hot={code_hot}
+
+* supply through its bond wire resistance, reference current from the bench
+vsupply supply 0 dc {vdd}
+rsupply supply VDD 0.2
+vground VSS 0 0
+iref VDD IREF dc 20u
+
+* code held by drivers with an output resistance, calibration off
+vcode0 code0_drive 0 {vdd*(floor(code/1)%2)}
+vcode1 code1_drive 0 {vdd*(floor(code/2)%2)}
+vcode2 code2_drive 0 {vdd*(floor(code/4)%2)}
+vcode3 code3_drive 0 {vdd*(floor(code/8)%2)}
+vcode4 code4_drive 0 {vdd*(floor(code/16)%2)}
+vcode5 code5_drive 0 {vdd*(floor(code/32)%2)}
+rcode0 code0_drive CODE0 200
+rcode1 code1_drive CODE1 200
+rcode2 code2_drive CODE2 200
+rcode3 code3_drive CODE3 200
+rcode4 code4_drive CODE4 200
+rcode5 code5_drive CODE5 200
+vcalen CAL_EN 0 0
+vclock CAL_CLK 0 0
+
+* source and mixer load
+vsource source 0 dc 0 ac 1
+rsource source RFIN 50
+cmixer RFOUT 0 1p
+rmixer RFOUT 0 1k
+
+xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
+
+* the 7 MHz step puts a point on 666 MHz
+.control
+alterparam code = $&code_cold
+reset
+ac lin 57 470meg 862meg
+write gain_code_cold.raw v(RFIN) v(RFOUT)
+alterparam code = $&code_room
+reset
+ac lin 57 470meg 862meg
+write gain_code_room.raw v(RFIN) v(RFOUT)
+alterparam code = $&code_hot
+reset
+ac lin 57 470meg 862meg
+write gain_code_hot.raw v(RFIN) v(RFOUT)
+.endc
+.end
