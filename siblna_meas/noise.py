@@ -136,8 +136,8 @@ def device_noise(densities):
 def contributors(densities, source, count=5):
     """The count largest devices other than source, each with its share of F - 1.
 
-    F - 1 is the output noise that the source's own share leaves, so the shares
-    of every device but the source add up to 1.
+    F - 1 is in proportion to the output noise less the source's own share, so
+    the shares of all devices but the source add up to 1.
     """
     devices = device_noise(densities)
     if source not in devices:

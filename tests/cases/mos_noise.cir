@@ -1,4 +1,5 @@
 bsim4 stage noise contributions at one frequency
+* its ngspice output is kept as mos_noise.log
 .subckt amp in out vdd
 m1 out in 0 0 nch w=10u l=1u
 rd vdd out 2k
