@@ -106,8 +106,8 @@ def lna_core():
     sheet.resistor("r5", "RSP", "VDD", "SP", 11.1, "forty times the bleed degeneration, so SP copies S1")
     sheet.mos("plvt", "MP1", "P1R", "VBP", "SP", "VDD", 30, 0.35, 3, "1:40 of MB1")
     sheet.mos("plvt", "MP2", "VBP", "VCASP", "P1R", "P1R", 40, 0.35, 4)
-    sheet.resistor("r1", "RBF", "VBP", "VBPF", 12, "3 kohm into 5.4 pF keeps the drive chain's noise off the bleed")
-    sheet.capacitor("CBF", "VDD", "VBPF", 30, 30, 3)
+    sheet.resistor("r1", "RBF", "VBP", "VBPF", 4, "1.2 kohm into 1.8 pF and the bleed gate, above the servo crossover")
+    sheet.capacitor("CBF", "VDD", "VBPF", 30, 30, 1)
     sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1.2, 4, 1,
               "VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move")
     sheet.mos("nfet", "MKQ", "VCASP", "VNREF", "VSS", "VSS", 2, 4, 1, "5 uA, small beside MP1's current in RSP")

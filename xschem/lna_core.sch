@@ -133,12 +133,12 @@ C {devices/lab_pin.sym} 2080 -850 0 0 {name=l71 lab=VCASP}
 C {devices/lab_pin.sym} 2120 -880 0 0 {name=l72 lab=P1R}
 C {devices/lab_pin.sym} 2120 -820 0 0 {name=l73 lab=VBP}
 C {devices/lab_pin.sym} 2120 -850 0 0 {name=l74 lab=P1R}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -700 0 0 {name=RBF L=12 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -700 0 0 {name=RBF L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -730 0 0 {name=l75 lab=VBP}
 C {devices/lab_pin.sym} 2100 -670 0 0 {name=l76 lab=VBPF}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l77 lab=VSS}
-T {3 kohm into 5.4 pF keeps the drive chain's noise off the bleed} 2140 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -550 0 0 {name=CBF model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {1.2 kohm into 1.8 pF and the bleed gate, above the servo crossover} 2140 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -550 0 0 {name=CBF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -580 0 0 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 2100 -520 0 0 {name=l79 lab=VBPF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MQ L=4 W=1.2 nf=1 mult=1
