@@ -38,3 +38,8 @@ build/cal/siblna_cal.vvp: rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 .PHONY: strongarm-check
 strongarm-check: build/xschem/strongarm.spice
 	python3 benches/blocks/strongarm_check.py --seeds 20
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all
+	signoff run crossings/siblna_crossings.toml

@@ -33,12 +33,14 @@ xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN 
 
 * one frequency point, so that `print all` names every device's noise on its own line;
 * KLU breaks .noise, so this deck keeps the default sparse solver
+* the analyses run before the printout, because their solver notes would land inside it
 .control
 set sqrnoise
+op
+ac lin 1 666meg 666meg
+write nf_ac.raw v(source) v(RFOUT)
 noise v(RFOUT) vsource lin 1 666meg 666meg 1
 setplot noise1
 print all
-ac lin 1 666meg 666meg
-write nf_ac.raw v(source) v(RFOUT)
 .endc
 .end

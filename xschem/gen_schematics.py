@@ -240,6 +240,8 @@ def gm_replica():
     for unit in range(1, 5):
         sheet.resistor("r1", f"RN{unit}", "DA" if unit == 1 else f"N{unit - 1}", "VRN" if unit == 4 else f"N{unit}",
                        18)
+    sheet.capacitor("CKP", "VRP", "VSS", 10, 10, 1, "holds the comparator's kickback under a tenth of an LSB")
+    sheet.capacitor("CKN", "VRN", "VSS", 10, 10, 1)
     sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 4, 4, 1)
     sheet.mos("nfet", "MTS", "TS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.write("gm_replica")

@@ -210,19 +210,26 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=18 model=res_hig
 C {devices/lab_pin.sym} 2800 -130 0 0 {name=l112 lab=N3}
 C {devices/lab_pin.sym} 2800 -70 0 0 {name=l113 lab=VRN}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 50 0 0 {name=MTH L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 50 0 0 {name=CKP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 20 0 0 {name=l115 lab=VRP}
+C {devices/lab_pin.sym} 2800 80 0 0 {name=l116 lab=VSS}
+T {holds the comparator's kickback under a tenth of an LSB} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=CKN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 0 0 {name=l117 lab=VRN}
+C {devices/lab_pin.sym} 2800 230 0 0 {name=l118 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 350 0 0 {name=MTH L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 50 0 0 {name=l115 lab=VNREF}
-C {devices/lab_pin.sym} 2820 20 0 0 {name=l116 lab=VRP}
-C {devices/lab_pin.sym} 2820 80 0 0 {name=l117 lab=TS}
-C {devices/lab_pin.sym} 2820 50 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MTS L=0.15 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2780 350 0 0 {name=l119 lab=VNREF}
+C {devices/lab_pin.sym} 2820 320 0 0 {name=l120 lab=VRP}
+C {devices/lab_pin.sym} 2820 380 0 0 {name=l121 lab=TS}
+C {devices/lab_pin.sym} 2820 350 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 500 0 0 {name=MTS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 200 0 0 {name=l119 lab=CAL_EN}
-C {devices/lab_pin.sym} 2820 170 0 0 {name=l120 lab=TS}
-C {devices/lab_pin.sym} 2820 230 0 0 {name=l121 lab=VSS}
-C {devices/lab_pin.sym} 2820 200 0 0 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l123 lab=CAL_EN}
+C {devices/lab_pin.sym} 2820 470 0 0 {name=l124 lab=TS}
+C {devices/lab_pin.sym} 2820 530 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l126 lab=VSS}
