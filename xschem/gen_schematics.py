@@ -175,13 +175,13 @@ def bias_dac():
 
     sheet.group("core and replica bias")
     sheet.mos("pfet", "MPD", "SUM", "SUM", "VDD", "VDD", 80, 0.5, 8)
-    sheet.mos("pfet", "MPB", "PB", "SUM", "VDD", "VDD", 100, 0.5, 10, "1.25 times the dac sum")
-    sheet.mos("pfet", "MPBS", "VB", "VSS", "PB", "VDD", 40, 0.15, 4, "always on, matches the replica's switch")
-    sheet.mos("nfet", "MRC", "VB", "VCAS", "XR", "VSS", 20, 0.15, 2)
-    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 16, 0.18, 2, "two fingers of M1, 1:40")
+    sheet.mos("pfet", "MPB", "PB", "SUM", "VDD", "VDD", 400, 0.5, 40, "five times the dac sum")
+    sheet.mos("pfet", "MPBS", "VB", "VSS", "PB", "VDD", 160, 0.15, 16, "always on, matches the replica's switch")
+    sheet.mos("nfet", "MRC", "VB", "VCAS", "XR", "VSS", 80, 0.15, 8)
+    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 64, 0.18, 8, "eight fingers of M1, 1:10; large for matching against the replica")
     sheet.capacitor("CVB", "VB", "VSS", 30, 30, 1)
-    sheet.mos("pfet", "MPR", "RP", "SUM", "VDD", "VDD", 100, 0.5, 10, "the replica's copy of MPB")
-    sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 40, 0.15, 4)
+    sheet.mos("pfet", "MPR", "RP", "SUM", "VDD", "VDD", 400, 0.5, 40, "the replica's copy of MPB")
+    sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 160, 0.15, 16)
 
     sheet.group("cascode bias")
     sheet.mos("pfet", "MPC", "VCAS", "QP", "VDD", "VDD", 4, 0.5, 1, "20 uA from the fixed buffer-bias mirror")
@@ -207,19 +207,19 @@ def gm_replica():
     sheet.group("enable and own bias")
     sheet.mos("nfet", "MIN", "ENB", "CAL_EN", "VSS", "VSS", 0.5, 0.15)
     sheet.mos("pfet", "MIP", "ENB", "CAL_EN", "VDD", "VDD", 1, 0.15)
-    sheet.mos("nfet", "MRRC", "IREP", "VCAS", "XRR", "VSS", 20, 0.15, 2, "copies of the dac's MRC and MR")
-    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 16, 0.18, 2)
+    sheet.mos("nfet", "MRRC", "IREP", "VCAS", "XRR", "VSS", 80, 0.15, 8, "copies of the dac's MRC and MR")
+    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 64, 0.18, 8)
     sheet.mos("nfet", "MOFF", "IREP", "ENB", "VSS", "VSS", 1, 0.15, 1, "legs off after calibration")
 
     sheet.group("delta chain")
-    sheet.mos("nfet", "MKN", "KD", "VNREF", "KS", "VSS", 4, 4, 1, "10 uA")
+    sheet.mos("nfet", "MKN", "KD", "VNREF", "KS", "VSS", 8, 8, 1, "8 uA; MKN, MDN and MTH are large because K rests on their ratio")
     sheet.mos("nfet", "MKS", "KS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.mos("pfet", "MKP", "KD", "KD", "VDD", "VDD", 80, 2, 8, "long, so push and pull match within 1%")
     sheet.mos("pfet", "MKU", "KD", "CAL_EN", "VDD", "VDD", 1, 0.15)
     sheet.mos("pfet", "MPU", "VGA", "KD", "VDD", "VDD", 80, 2, 8)
     sheet.resistor("r1", "RD1", "VGA", "IREP", 14, "3.5 kohm each side, delta near 73 mV")
     sheet.resistor("r1", "RD2", "IREP", "VGB", 14)
-    sheet.mos("nfet", "MDN", "VGB", "VNREF", "DS", "VSS", 4, 4, 1,
+    sheet.mos("nfet", "MDN", "VGB", "VNREF", "DS", "VSS", 8, 8, 1,
               "push and pull match, so the diode carries no chain current")
     sheet.mos("nfet", "MDS", "DS", "CAL_EN", "VSS", "VSS", 4, 0.15)
 
@@ -242,7 +242,7 @@ def gm_replica():
                        18)
     sheet.capacitor("CKP", "VRP", "VSS", 10, 10, 1, "holds the comparator's kickback under a tenth of an LSB")
     sheet.capacitor("CKN", "VRN", "VSS", 10, 10, 1)
-    sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 4, 4, 1)
+    sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 8, 8, 1)
     sheet.mos("nfet", "MTS", "TS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.write("gm_replica")
 

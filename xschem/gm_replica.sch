@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 680 -1000 0 0 {name=l13 lab=CAL_EN}
 C {devices/lab_pin.sym} 720 -1030 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l15 lab=ENB}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -850 0 0 {name=MRRC L=0.15 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -850 0 0 {name=MRRC L=0.15 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 720 -880 0 0 {name=l18 lab=IREP}
 C {devices/lab_pin.sym} 720 -820 0 0 {name=l19 lab=XRR}
 C {devices/lab_pin.sym} 720 -850 0 0 {name=l20 lab=VSS}
 T {copies of the dac's MRC and MR} 760 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=16 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 720 -520 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 720 -550 0 0 {name=l28 lab=VSS}
 T {legs off after calibration} 760 -560 0 0 0.2 0.2 {}
 T {delta chain} 1400 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1150 0 0 {name=MKN L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1150 0 0 {name=MKN L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1380 -1150 0 0 {name=l29 lab=VNREF}
 C {devices/lab_pin.sym} 1420 -1180 0 0 {name=l30 lab=KD}
 C {devices/lab_pin.sym} 1420 -1120 0 0 {name=l31 lab=KS}
 C {devices/lab_pin.sym} 1420 -1150 0 0 {name=l32 lab=VSS}
-T {10 uA} 1460 -1160 0 0 0.2 0.2 {}
+T {8 uA; MKN, MDN and MTH are large because K rests on their ratio} 1460 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1000 0 0 {name=MKS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -250 0 0 {name=RD2 L=14 model=res_hig
 C {devices/lab_pin.sym} 1400 -280 0 0 {name=l52 lab=IREP}
 C {devices/lab_pin.sym} 1400 -220 0 0 {name=l53 lab=VGB}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MDN L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MDN L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -217,7 +217,7 @@ T {holds the comparator's kickback under a tenth of an LSB} 2840 40 0 0 0.2 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=CKN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 170 0 0 {name=l117 lab=VRN}
 C {devices/lab_pin.sym} 2800 230 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 350 0 0 {name=MTH L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2800 350 0 0 {name=MTH L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
