@@ -82,7 +82,7 @@ def lna_core():
                    ("ipin", "VCAS"), ("ipin", "VNREF")])
 
     sheet.group("input stage")
-    sheet.capacitor("CIN", "RFIN", "G", 30, 30, 14, "25 pF, 14 ohm at 470 MHz")
+    sheet.capacitor("CIN", "RFIN", "G", 30, 30, 28, "50 pF; its corner with the 50 ohm match sits at 64 MHz, so the MIM spread barely moves the band")
     sheet.mos("nfet", "M1", "X", "G", "VSS", "VSS", 640, 0.18, 80,
               "110 mS at 9 mA; 8 um fingers, shared with MR and the replica legs")
     sheet.mos("nfet", "M2", "OUT1", "VCAS", "X", "VSS", 480, 0.15, 64,
@@ -90,7 +90,7 @@ def lna_core():
     sheet.resistor("r5", "RL1", "VDD", "OUT1", 2.4, "RL is two units, 104 ohm; each replica load is the same pair")
     sheet.resistor("r5", "RL2", "VDD", "OUT1", 2.4)
     sheet.resistor("r5", "RF", "OUT1", "F", 5.0, "356 ohm, with gm RL sets 16 dB and the match")
-    sheet.capacitor("CF", "F", "G", 30, 30, 6, "11 pF feedback dc block")
+    sheet.capacitor("CF", "F", "G", 30, 30, 12, "22 pF feedback dc block, corner 20 MHz with RF")
     sheet.resistor("r1", "RB", "VB", "G", 12, "3 kohm, no switch; the replica has its own bias")
 
     sheet.group("bleed into the cascode node")
@@ -165,11 +165,20 @@ def bias_dac():
         for unit in range(2 ** bit):
             sheet.mos("nfet", f"MU{bit}_{unit}", f"G{bit}", "VNREF", "VSS", "VSS", 2, 4, 1)
 
-    sheet.group("switches")
+    sheet.group("steering switches")
     sheet.mos("nfet", "MSOFF", "SUM", "VDD", "GOFF", "VSS", 4, 0.15)
     for bit, width in enumerate([1, 1, 2, 4, 8, 16]):
-        sheet.mos("nfet", f"MS{bit}", "SUM", f"CODE{bit}", f"G{bit}", "VSS", width, 0.15)
+        sheet.mos("nfet", f"MS{bit}", "SUM", f"CODE{bit}", f"G{bit}", "VSS", width, 0.15,
+                  note="a bit's current is steered, never stopped, so the units stay saturated and "
+                       "their gate charge does not kick VNREF" if bit == 0 else None)
+        sheet.mos("nfet", f"MX{bit}", "VDD", f"CODEB{bit}", f"G{bit}", "VSS", width, 0.15)
     sheet.mos("nfet", "MSHALF", "SUM", "ENB", "GHALF", "VSS", 1, 0.15)
+    sheet.mos("nfet", "MXHALF", "VDD", "CAL_EN", "GHALF", "VSS", 1, 0.15)
+
+    sheet.group("code inverters")
+    for bit in range(6):
+        sheet.mos("nfet", f"MIN{bit}", f"CODEB{bit}", f"CODE{bit}", "VSS", "VSS", 0.5, 0.15)
+        sheet.mos("pfet", f"MIP{bit}", f"CODEB{bit}", f"CODE{bit}", "VDD", "VDD", 1, 0.15)
     sheet.mos("nfet", "MEN", "ENB", "CAL_EN", "VSS", "VSS", 0.5, 0.15)
     sheet.mos("pfet", "MEP", "ENB", "CAL_EN", "VDD", "VDD", 1, 0.15)
 
@@ -236,10 +245,10 @@ def gm_replica():
     sheet.group("threshold")
     for unit in range(1, 5):
         sheet.resistor("r1", f"RK{unit}", "DB" if unit == 1 else f"K{unit - 1}", "VRP" if unit == 4 else f"K{unit}",
-                       18, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
+                       17.3, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
     for unit in range(1, 5):
         sheet.resistor("r1", f"RN{unit}", "DA" if unit == 1 else f"N{unit - 1}", "VRN" if unit == 4 else f"N{unit}",
-                       18)
+                       17.3)
     sheet.capacitor("CKP", "VRP", "VSS", 10, 10, 1, "holds the comparator's kickback under a tenth of an LSB")
     sheet.capacitor("CKN", "VRN", "VSS", 10, 10, 1)
     sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 8, 8, 1)

@@ -13,10 +13,10 @@ C {devices/ipin.sym} -600 -1180 0 0 {name=p5 lab=VB}
 C {devices/ipin.sym} -600 -1150 0 0 {name=p6 lab=VCAS}
 C {devices/ipin.sym} -600 -1120 0 0 {name=p7 lab=VNREF}
 T {input stage} 700 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -1150 0 0 {name=CIN model=cap_mim_m3_1 W=30 L=30 MF=14 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -1150 0 0 {name=CIN model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -1180 0 0 {name=l8 lab=RFIN}
 C {devices/lab_pin.sym} 700 -1120 0 0 {name=l9 lab=G}
-T {25 pF, 14 ohm at 470 MHz} 740 -1160 0 0 0.2 0.2 {}
+T {50 pF; its corner with the 50 ohm match sits at 64 MHz, so the MIM spread barely moves the band} 740 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -1000 0 0 {name=M1 L=0.18 W=640 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} 700 -430 0 0 {name=l24 lab=OUT1}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l25 lab=F}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l26 lab=VSS}
 T {356 ohm, with gm RL sets 16 dB and the match} 740 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l27 lab=F}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l28 lab=G}
-T {11 pF feedback dc block} 740 -260 0 0 0.2 0.2 {}
+T {22 pF feedback dc block, corner 20 MHz with RF} 740 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 -100 0 0 {name=RB L=12 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -130 0 0 {name=l29 lab=VB}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l30 lab=G}
