@@ -116,7 +116,7 @@ def lna_core():
     sheet.group("servo drive")
     sheet.mos("nfet", "MD", "VBP", "CTL", "SD", "VSS", 40, 0.5, 8,
               "degenerated, so CTL stays 0.4 V or more below VDD at every bleed current")
-    sheet.resistor("r1", "RDG", "SD", "VSS", 0.5)
+    sheet.resistor("r1", "RDG", "SD", "VSS", 0.6)
 
     sheet.group("servo amplifier")
     sheet.resistor("r1", "RS1", "OUT1", "SEN", 45, "sense 0.55 OUT1, which keeps the pair's tail above 0.1 V at slow")

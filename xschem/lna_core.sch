@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 2820 -1180 0 0 {name=l91 lab=VBP}
 C {devices/lab_pin.sym} 2820 -1120 0 0 {name=l92 lab=SD}
 C {devices/lab_pin.sym} 2820 -1150 0 0 {name=l93 lab=VSS}
 T {degenerated, so CTL stays 0.4 V or more below VDD at every bleed current} 2860 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RDG L=0.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RDG L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l94 lab=SD}
 C {devices/lab_pin.sym} 2800 -970 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l96 lab=VSS}
