@@ -94,21 +94,21 @@ def lna_core():
     sheet.resistor("r1", "RB", "VB", "G", 12, "3 kohm, no switch; the replica has its own bias")
 
     sheet.group("bleed into the cascode node")
-    for index in range(1, 9):
+    for index in range(1, 11):
         sheet.resistor("r5", f"RSB{index}", "VDD", "S1", 1.2,
-                       "18 ohm in eight: bleed noise near 4kT/R, 0.3 V at code 63" if index == 1 else None)
+                       "14 ohm in ten: bleed noise near 4kT/R, 0.25 V at code 63" if index == 1 else None)
     sheet.mos("plvt", "MB1", "P1", "VBPF", "S1", "VDD", 1200, 0.35, 150,
               "low Vt so the servo can reach 17 mA at slow, code 63")
     sheet.mos("plvt", "MB2", "X", "VCASP", "P1", "P1", 1600, 0.35, 200,
               "cascode in its own n-well, body on source")
 
     sheet.group("bleed mirror and cascode bias")
-    sheet.resistor("r5", "RSP", "VDD", "SP", 11.1, "forty times the bleed degeneration, so SP copies S1")
+    sheet.resistor("r5", "RSP", "VDD", "SP", 8.67, "forty times the bleed degeneration, so SP copies S1")
     sheet.mos("plvt", "MP1", "P1R", "VBP", "SP", "VDD", 30, 0.35, 3, "1:40 of MB1")
     sheet.mos("plvt", "MP2", "VBP", "VCASP", "P1R", "P1R", 40, 0.35, 4)
     sheet.resistor("r1", "RBF", "VBP", "VBPF", 4, "1.2 kohm into 1.8 pF and the bleed gate, above the servo crossover")
     sheet.capacitor("CBF", "VDD", "VBPF", 30, 30, 1)
-    sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1.2, 4, 1,
+    sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1, 4, 1,
               "VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move")
     sheet.mos("nfet", "MKQ", "VCASP", "VNREF", "VSS", "VSS", 2, 4, 1, "5 uA, small beside MP1's current in RSP")
     sheet.capacitor("CCASP", "VDD", "VCASP", 30, 30, 2)
@@ -195,8 +195,8 @@ def bias_dac():
     sheet.group("cascode bias")
     sheet.mos("pfet", "MPC", "VCAS", "QP", "VDD", "VDD", 4, 0.5, 1, "20 uA from the fixed buffer-bias mirror")
     sheet.mos("nfet", "MC", "VCAS", "VCAS", "XT", "VSS", 2, 0.15, 1, "copy of M2 at its current density")
-    sheet.resistor("r1", "RX", "XT", "VSS", 96,
-                   "X held near 0.45 V at every code, where M1 output conductance stays small at code 63")
+    sheet.resistor("r1", "RX", "XT", "VSS", 75,
+                   "X held near 0.4 V at every code, where M1 output conductance stays small at code 63")
     sheet.capacitor("CCAS", "VCAS", "VSS", 30, 30, 1)
 
     sheet.group("buffer bias")

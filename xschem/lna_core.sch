@@ -63,7 +63,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -1150 0 0 {name=RSB1 L=1.2 model=res_
 C {devices/lab_pin.sym} 1400 -1180 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1400 -1120 0 0 {name=l33 lab=S1}
 C {devices/lab_pin.sym} 1380 -1150 0 0 {name=l34 lab=VSS}
-T {18 ohm in eight: bleed noise near 4kT/R, 0.3 V at code 63} 1440 -1160 0 0 0.2 0.2 {}
+T {14 ohm in ten: bleed noise near 4kT/R, 0.25 V at code 63} 1440 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -1000 0 0 {name=RSB2 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -1030 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1400 -970 0 0 {name=l36 lab=S1}
@@ -92,154 +92,162 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -100 0 0 {name=RSB8 L=1.2 model=res_h
 C {devices/lab_pin.sym} 1400 -130 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1400 -70 0 0 {name=l54 lab=S1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 50 0 0 {name=MB1 L=0.35 W=1200 nf=150 mult=1
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 50 0 0 {name=RSB9 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 20 0 0 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 1400 80 0 0 {name=l57 lab=S1}
+C {devices/lab_pin.sym} 1380 50 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 200 0 0 {name=RSB10 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 170 0 0 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l60 lab=S1}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l61 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 350 0 0 {name=MB1 L=0.35 W=1200 nf=150 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 50 0 0 {name=l56 lab=VBPF}
-C {devices/lab_pin.sym} 1420 20 0 0 {name=l57 lab=S1}
-C {devices/lab_pin.sym} 1420 80 0 0 {name=l58 lab=P1}
-C {devices/lab_pin.sym} 1420 50 0 0 {name=l59 lab=VDD}
-T {low Vt so the servo can reach 17 mA at slow, code 63} 1460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=MB2 L=0.35 W=1600 nf=200 mult=1
+C {devices/lab_pin.sym} 1380 350 0 0 {name=l62 lab=VBPF}
+C {devices/lab_pin.sym} 1420 320 0 0 {name=l63 lab=S1}
+C {devices/lab_pin.sym} 1420 380 0 0 {name=l64 lab=P1}
+C {devices/lab_pin.sym} 1420 350 0 0 {name=l65 lab=VDD}
+T {low Vt so the servo can reach 17 mA at slow, code 63} 1460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=MB2 L=0.35 W=1600 nf=200 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l60 lab=VCASP}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l61 lab=P1}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l62 lab=X}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l63 lab=P1}
-T {cascode in its own n-well, body on source} 1460 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l66 lab=VCASP}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l67 lab=P1}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l68 lab=X}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l69 lab=P1}
+T {cascode in its own n-well, body on source} 1460 490 0 0 0.2 0.2 {}
 T {bleed mirror and cascode bias} 2100 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1150 0 0 {name=RSP L=11.1 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -1180 0 0 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 2100 -1120 0 0 {name=l65 lab=SP}
-C {devices/lab_pin.sym} 2080 -1150 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1150 0 0 {name=RSP L=8.67 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 -1180 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 2100 -1120 0 0 {name=l71 lab=SP}
+C {devices/lab_pin.sym} 2080 -1150 0 0 {name=l72 lab=VSS}
 T {forty times the bleed degeneration, so SP copies S1} 2140 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -1000 0 0 {name=MP1 L=0.35 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -1000 0 0 {name=l67 lab=VBP}
-C {devices/lab_pin.sym} 2120 -1030 0 0 {name=l68 lab=SP}
-C {devices/lab_pin.sym} 2120 -970 0 0 {name=l69 lab=P1R}
-C {devices/lab_pin.sym} 2120 -1000 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 2080 -1000 0 0 {name=l73 lab=VBP}
+C {devices/lab_pin.sym} 2120 -1030 0 0 {name=l74 lab=SP}
+C {devices/lab_pin.sym} 2120 -970 0 0 {name=l75 lab=P1R}
+C {devices/lab_pin.sym} 2120 -1000 0 0 {name=l76 lab=VDD}
 T {1:40 of MB1} 2160 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -850 0 0 {name=MP2 L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -850 0 0 {name=l71 lab=VCASP}
-C {devices/lab_pin.sym} 2120 -880 0 0 {name=l72 lab=P1R}
-C {devices/lab_pin.sym} 2120 -820 0 0 {name=l73 lab=VBP}
-C {devices/lab_pin.sym} 2120 -850 0 0 {name=l74 lab=P1R}
+C {devices/lab_pin.sym} 2080 -850 0 0 {name=l77 lab=VCASP}
+C {devices/lab_pin.sym} 2120 -880 0 0 {name=l78 lab=P1R}
+C {devices/lab_pin.sym} 2120 -820 0 0 {name=l79 lab=VBP}
+C {devices/lab_pin.sym} 2120 -850 0 0 {name=l80 lab=P1R}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -700 0 0 {name=RBF L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -730 0 0 {name=l75 lab=VBP}
-C {devices/lab_pin.sym} 2100 -670 0 0 {name=l76 lab=VBPF}
-C {devices/lab_pin.sym} 2080 -700 0 0 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 2100 -730 0 0 {name=l81 lab=VBP}
+C {devices/lab_pin.sym} 2100 -670 0 0 {name=l82 lab=VBPF}
+C {devices/lab_pin.sym} 2080 -700 0 0 {name=l83 lab=VSS}
 T {1.2 kohm into 1.8 pF and the bleed gate, above the servo crossover} 2140 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -550 0 0 {name=CBF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -580 0 0 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 2100 -520 0 0 {name=l79 lab=VBPF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MQ L=4 W=1.2 nf=1 mult=1
+C {devices/lab_pin.sym} 2100 -580 0 0 {name=l84 lab=VDD}
+C {devices/lab_pin.sym} 2100 -520 0 0 {name=l85 lab=VBPF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MQ L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l80 lab=VCASP}
-C {devices/lab_pin.sym} 2120 -430 0 0 {name=l81 lab=SP}
-C {devices/lab_pin.sym} 2120 -370 0 0 {name=l82 lab=VCASP}
-C {devices/lab_pin.sym} 2120 -400 0 0 {name=l83 lab=SP}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l86 lab=VCASP}
+C {devices/lab_pin.sym} 2120 -430 0 0 {name=l87 lab=SP}
+C {devices/lab_pin.sym} 2120 -370 0 0 {name=l88 lab=VCASP}
+C {devices/lab_pin.sym} 2120 -400 0 0 {name=l89 lab=SP}
 T {VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move} 2160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -250 0 0 {name=MKQ L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -250 0 0 {name=l84 lab=VNREF}
-C {devices/lab_pin.sym} 2120 -280 0 0 {name=l85 lab=VCASP}
-C {devices/lab_pin.sym} 2120 -220 0 0 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} 2120 -250 0 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 2080 -250 0 0 {name=l90 lab=VNREF}
+C {devices/lab_pin.sym} 2120 -280 0 0 {name=l91 lab=VCASP}
+C {devices/lab_pin.sym} 2120 -220 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 2120 -250 0 0 {name=l93 lab=VSS}
 T {5 uA, small beside MP1's current in RSP} 2160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CCASP model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -130 0 0 {name=l88 lab=VDD}
-C {devices/lab_pin.sym} 2100 -70 0 0 {name=l89 lab=VCASP}
+C {devices/lab_pin.sym} 2100 -130 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 2100 -70 0 0 {name=l95 lab=VCASP}
 T {servo drive} 2800 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -1150 0 0 {name=MD L=0.5 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -1150 0 0 {name=l90 lab=CTL}
-C {devices/lab_pin.sym} 2820 -1180 0 0 {name=l91 lab=VBP}
-C {devices/lab_pin.sym} 2820 -1120 0 0 {name=l92 lab=SD}
-C {devices/lab_pin.sym} 2820 -1150 0 0 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 2780 -1150 0 0 {name=l96 lab=CTL}
+C {devices/lab_pin.sym} 2820 -1180 0 0 {name=l97 lab=VBP}
+C {devices/lab_pin.sym} 2820 -1120 0 0 {name=l98 lab=SD}
+C {devices/lab_pin.sym} 2820 -1150 0 0 {name=l99 lab=VSS}
 T {degenerated, so CTL stays 0.4 V or more below VDD at every bleed current} 2860 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RDG L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l94 lab=SD}
-C {devices/lab_pin.sym} 2800 -970 0 0 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l100 lab=SD}
+C {devices/lab_pin.sym} 2800 -970 0 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l102 lab=VSS}
 T {servo amplifier} 3500 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3500 -1150 0 0 {name=RS1 L=45 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3500 -1180 0 0 {name=l97 lab=OUT1}
-C {devices/lab_pin.sym} 3500 -1120 0 0 {name=l98 lab=SEN}
-C {devices/lab_pin.sym} 3480 -1150 0 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 3500 -1180 0 0 {name=l103 lab=OUT1}
+C {devices/lab_pin.sym} 3500 -1120 0 0 {name=l104 lab=SEN}
+C {devices/lab_pin.sym} 3480 -1150 0 0 {name=l105 lab=VSS}
 T {sense 0.55 OUT1, which keeps the pair's tail above 0.1 V at slow} 3540 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3500 -1000 0 0 {name=RS2 L=55 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3500 -1030 0 0 {name=l100 lab=SEN}
-C {devices/lab_pin.sym} 3500 -970 0 0 {name=l101 lab=VSS}
-C {devices/lab_pin.sym} 3480 -1000 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 3500 -1030 0 0 {name=l106 lab=SEN}
+C {devices/lab_pin.sym} 3500 -970 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 3480 -1000 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -850 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 -880 0 0 {name=l103 lab=SEN}
-C {devices/lab_pin.sym} 3500 -820 0 0 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 3500 -880 0 0 {name=l109 lab=SEN}
+C {devices/lab_pin.sym} 3500 -820 0 0 {name=l110 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3500 -700 0 0 {name=RR1 L=52 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3500 -730 0 0 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 3500 -670 0 0 {name=l106 lab=REF}
-C {devices/lab_pin.sym} 3480 -700 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 3500 -730 0 0 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 3500 -670 0 0 {name=l112 lab=REF}
+C {devices/lab_pin.sym} 3480 -700 0 0 {name=l113 lab=VSS}
 T {0.458 VDD, so OUT1 sits 0.167 VDD below VDD} 3540 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3500 -550 0 0 {name=RR2 L=44 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3500 -580 0 0 {name=l108 lab=REF}
-C {devices/lab_pin.sym} 3500 -520 0 0 {name=l109 lab=VSS}
-C {devices/lab_pin.sym} 3480 -550 0 0 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 3500 -580 0 0 {name=l114 lab=REF}
+C {devices/lab_pin.sym} 3500 -520 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 3480 -550 0 0 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -400 0 0 {name=MT L=1 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 -400 0 0 {name=l111 lab=VNREF}
-C {devices/lab_pin.sym} 3520 -430 0 0 {name=l112 lab=TL}
-C {devices/lab_pin.sym} 3520 -370 0 0 {name=l113 lab=VSS}
-C {devices/lab_pin.sym} 3520 -400 0 0 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 3480 -400 0 0 {name=l117 lab=VNREF}
+C {devices/lab_pin.sym} 3520 -430 0 0 {name=l118 lab=TL}
+C {devices/lab_pin.sym} 3520 -370 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 3520 -400 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 -250 0 0 {name=MI1 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3480 -250 0 0 {name=l115 lab=REF}
-C {devices/lab_pin.sym} 3520 -280 0 0 {name=l116 lab=O1}
-C {devices/lab_pin.sym} 3520 -220 0 0 {name=l117 lab=TL}
-C {devices/lab_pin.sym} 3520 -250 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 3480 -250 0 0 {name=l121 lab=REF}
+C {devices/lab_pin.sym} 3520 -280 0 0 {name=l122 lab=O1}
+C {devices/lab_pin.sym} 3520 -220 0 0 {name=l123 lab=TL}
+C {devices/lab_pin.sym} 3520 -250 0 0 {name=l124 lab=VSS}
 T {low Vt pair, long for gain} 3560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 -100 0 0 {name=MI2 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3480 -100 0 0 {name=l119 lab=SEN}
-C {devices/lab_pin.sym} 3520 -130 0 0 {name=l120 lab=CTL}
-C {devices/lab_pin.sym} 3520 -70 0 0 {name=l121 lab=TL}
-C {devices/lab_pin.sym} 3520 -100 0 0 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l125 lab=SEN}
+C {devices/lab_pin.sym} 3520 -130 0 0 {name=l126 lab=CTL}
+C {devices/lab_pin.sym} 3520 -70 0 0 {name=l127 lab=TL}
+C {devices/lab_pin.sym} 3520 -100 0 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 50 0 0 {name=ML1 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 50 0 0 {name=l123 lab=O1}
-C {devices/lab_pin.sym} 3520 20 0 0 {name=l124 lab=VDD}
-C {devices/lab_pin.sym} 3520 80 0 0 {name=l125 lab=O1}
-C {devices/lab_pin.sym} 3520 50 0 0 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 3480 50 0 0 {name=l129 lab=O1}
+C {devices/lab_pin.sym} 3520 20 0 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 3520 80 0 0 {name=l131 lab=O1}
+C {devices/lab_pin.sym} 3520 50 0 0 {name=l132 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 200 0 0 {name=ML2 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 200 0 0 {name=l127 lab=O1}
-C {devices/lab_pin.sym} 3520 170 0 0 {name=l128 lab=VDD}
-C {devices/lab_pin.sym} 3520 230 0 0 {name=l129 lab=CTL}
-C {devices/lab_pin.sym} 3520 200 0 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 3480 200 0 0 {name=l133 lab=O1}
+C {devices/lab_pin.sym} 3520 170 0 0 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 3520 230 0 0 {name=l135 lab=CTL}
+C {devices/lab_pin.sym} 3520 200 0 0 {name=l136 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 350 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 320 0 0 {name=l131 lab=CTL}
-C {devices/lab_pin.sym} 3500 380 0 0 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 3500 320 0 0 {name=l137 lab=CTL}
+C {devices/lab_pin.sym} 3500 380 0 0 {name=l138 lab=VSS}
 T {dominant pole; returns to VSS so the bleed starts off} 3540 340 0 0 0.2 0.2 {}
