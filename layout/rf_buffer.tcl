@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 start rf_buffer
 
-# sizes, as in the schematic
+# sizes, as in the schematic; an empty RG leaves the resistor out and puts
+# OUT1 on the follower's gate
 set MF {W 200 L 0.25 nf 20}
 set MS {W 300 L 0.5 nf 30}
 set RG {L 0.5}
@@ -19,15 +20,17 @@ set follower [mos_geometry $nfet 0 0 $MF]
 set follower_y [expr {[dict get $sink ring_y] + 3.5 + $margin + [dict get $follower ring_y]}]
 set well_x [expr {[dict get $follower ring_x] + $margin}]
 set well_y [expr {[dict get $follower ring_y] + $margin}]
-set gate_resistor [res_geometry $poly 0 0 [dict get $RG L]]
-set resistor_x [expr {-$well_x - 2.0 - [dict get $gate_resistor ring_x]}]
-set resistor_y [expr {$follower_y - ([lindex [dict get $gate_resistor bottom] 1] \
-    + [lindex [dict get $gate_resistor bottom] 3]) / 2}]
 
 # devices
 set sink [mos XMS $nfet 0 0 $MS viagr 100]
 set follower [mos XMF $nfet 0 $follower_y $MF viagr 100]
-set gate_resistor [resistor XRG $poly $resistor_x $resistor_y $RG]
+if {$RG ne {}} {
+    set gate_resistor [res_geometry $poly 0 0 [dict get $RG L]]
+    set resistor_x [expr {-$well_x - 2.0 - [dict get $gate_resistor ring_x]}]
+    set resistor_y [expr {$follower_y - ([lindex [dict get $gate_resistor bottom] 1] \
+        + [lindex [dict get $gate_resistor bottom] 3]) / 2}]
+    set gate_resistor [resistor XRG $poly $resistor_x $resistor_y $RG]
+}
 
 # isolated p-well over deep n-well; the kit's proc draws the n-well ring round the box
 set well [list [expr {-$well_x}] [expr {$follower_y - $well_y}] $well_x [expr {$follower_y + $well_y}]]
@@ -51,16 +54,22 @@ column_via [dict get $sink ring_x] {*}[dict get $sink_wires source]
 # output, from the follower's source strap down to the sink's drain strap
 rect m2 -1.5 [lindex [dict get $sink_wires drain] 1] 1.5 [lindex [dict get $follower_wires source] 1]
 
-# gate resistor's far end to the follower's gate
-rect m1 [lindex [dict get $gate_resistor bottom] 0] [expr {$follower_y - 0.3}] \
-    [lindex [dict get $follower_wires gate] 1] [expr {$follower_y + 0.3}]
+# gate resistor's far end to the follower's gate, or OUT1 straight in
+set gate_x [dict get $follower_wires gate]
+if {$RG ne {}} {
+    rect m1 [lindex [dict get $gate_resistor bottom] 0] [expr {$follower_y - 0.3}] \
+        [lindex $gate_x 1] [expr {$follower_y + 0.3}]
+    set input [dict get $gate_resistor top]
+} else {
+    set input [list [expr {-$well_x - 2.0}] [expr {$follower_y - 0.3}] [lindex $gate_x 1] [expr {$follower_y + 0.3}]]
+}
 
 # ports, in the schematic's order
 set left [expr {[lindex [dict get $follower columns] 0] - 0.2}]
 pin VDD m2 $left [lindex $drain 0] [expr {$tap_x + 0.19}] [lindex $drain 1]
 set left [expr {[lindex [dict get $sink columns] 0] - 0.2}]
 pin VSS m2 $left [lindex [dict get $sink_wires source] 0] $sink_ring [lindex [dict get $sink_wires source] 1]
-pin OUT1 m1 {*}[dict get $gate_resistor top]
+pin OUT1 m1 {*}$input
 pin RFOUT m2 -1.5 [expr {[dict get $sink top] + 1.0}] 1.5 [expr {$follower_y - [dict get $follower half]}]
 pin VBUF m1 [lindex [dict get $sink_wires gate] 0] [dict get $sink bottom] \
     [lindex [dict get $sink_wires gate] 1] [dict get $sink top]
