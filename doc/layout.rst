@@ -41,6 +41,8 @@ rf_buffer
 
 The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. The gate resistor RG stands to the left, its far end level with MF's gate connector. A 3 um metal 2 spine joins MF's source strap to MS's drain strap. An empty ``RG`` size leaves the resistor out and puts OUT1 on MF's gate.
 
+.. image:: layout/rf_buffer.png
+
 .. list-table::
    :header-rows: 1
 
@@ -76,6 +78,8 @@ DAC unit array
    5 4 O 5 4 5 5 5 3 O 2 5 O 4 4 O 5 4 5 O d
 
 Each unit's drain and source rise on metal 1 into a channel of metal 2 tracks above its row (VSS, GOFF, G5 down to G0, GHALF), and the tracks run right to one metal 3 trunk per output. The gates join along each row on local interconnect and run left on metal 1 to the VNREF trunk. A substrate tap crosses the foot of every channel and is tied through each source that passes over it, because no n-diffusion may lie 15 um or more from a tap (LU.2). The guard ring is tapped to VSS on its right-hand side.
+
+.. image:: layout/dac_array.png
 
 The array's LVS reference is cut from the bias_dac netlist: ``build/layout/dac_array.spice`` holds its ``XMU`` lines (XMUOFF_*, XMU0_* to XMU5_*, XMUH) under ``.subckt dac_array VSS VNREF GOFF G0 G1 G2 G3 G4 G5 GHALF``.
 

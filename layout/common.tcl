@@ -1,5 +1,3 @@
-# shared drawing procs for the siblna cells, sourced after the kit's magicrc
-
 units internal
 snap internal
 set device_cells [dict create]

@@ -1,8 +1,3 @@
-"""Draws doc/layout/CELL.png from build/layout/CELL.gds with the PDK's layer colours.
-
-Run with the Python that carries the klayout module: $PYTHON_EXE doc/layout/render.py CELL ...
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -35,6 +30,6 @@ def render(cell):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        raise SystemExit("usage: render.py CELL ...")
+        raise SystemExit("usage: $PYTHON_EXE doc/layout/render.py CELL ...")
     for name in sys.argv[1:]:
         render(name)
