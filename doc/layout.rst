@@ -39,7 +39,9 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
 rf_buffer
 ---------
 
-The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. The gate resistor RG stands to the left, its far end level with MF's gate connector. A 3 um metal 2 spine joins MF's source strap to MS's drain strap. An empty ``RG`` size leaves the resistor out and puts OUT1 on MF's gate.
+The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. OUT1 enters on metal 1 from the left, across the n-well ring, onto MF's gate connector. A 3 um metal 2 spine joins MF's source strap to MS's drain strap.
+
+The p-well junction to the deep n-well is extracted as capacitance from RFOUT to VDD (65 fF). The schematic has no device for it, because Magic's extraction has no pw2dn diode for LVS to match.
 
 .. image:: layout/rf_buffer.png
 
@@ -57,7 +59,7 @@ The sink MS sits at the origin in the substrate, inside its own guard ring, whic
      - MS's source strap, out to its guard ring
    * - OUT1
      - metal 1
-     - RG's near end
+     - left of the deep n-well
    * - RFOUT
      - metal 2
      - spine between MF and MS
@@ -99,18 +101,13 @@ Each drawn cell has a configuration of kind analog with the specification's thre
    * - ``signoff/rf_buffer.toml``
      - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a 1/200 diode at 22.5 uA (about 5.1 mA in the sink at tt)
      - at least -1.2 dB
-     - -1.037 (tt), -1.006 (slow), -1.064 (fast)
-     - met; DRC and LVS open
+     - -1.146 (tt), -1.118 (slow), -1.166 (fast)
+     - signed off, 786 um2
    * - ``signoff/dac_array.toml``
      - dac_dnl: largest DNL of the binary span, outputs at 1.0 V, VNREF from four units at 5 uA, 30 mismatch samples at tt
      - at most 0.5 LSB
      - 0.085 to 0.717
      - open
-
-rf_buffer is open on two counts, both from its schematic and both listed in ``signoff/pending``:
-
-- RG (``res_high_po_5p73``, L 0.5) is drawn by the generator with a 0.34 um body, and Magic's rules ask for 0.35 um (P+ poly.1a). L 0.51 is the shortest length that passes. The KLayout deck accepts 0.5.
-- The schematic's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` (XDPW) has no device in Magic's sky130 extraction, which sees the drawn junction only as capacitance from RFOUT to VDD. LVS reports "model__parasitic__diode_pw2dn: 0 in the layout, 1 in the schematic". With XDPW left out of the reference and RG at L 0.51, the same script passes DRC and LVS.
 
 The array's DNL comes from the unit's own mismatch (W 2 L 1, about 0.15 LSB sigma of the largest DNL), so the layout can't improve it.
 

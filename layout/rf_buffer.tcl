@@ -1,19 +1,15 @@
 source [file join [file dirname [info script]] common.tcl]
 start rf_buffer
 
-# sizes, as in the schematic; an empty RG leaves the resistor out and puts
-# OUT1 on the follower's gate
+# sizes, as in the schematic
 set MF {W 200 L 0.25 nf 20}
 set MS {W 300 L 0.5 nf 30}
-set RG {L 0.5}
 
 set nfet sky130_fd_pr__nfet_01v8
-set poly sky130_fd_pr__res_high_po_5p73
 
-# Floor plan: the sink at the origin, the follower's deep n-well above it and
-# the gate resistor to the left, with the middle of its far end level with
-# the follower. The deep n-well reaches 1.72 um past the follower's guard
-# ring, so that its n-well ring clears the ring's tap by 0.6 um.
+# Floor plan: the sink at the origin and the follower's deep n-well above it.
+# The deep n-well reaches 1.72 um past the follower's guard ring, so that its
+# n-well ring clears the ring's tap by 0.6 um.
 set margin 1.72
 set sink [mos_geometry $nfet 0 0 $MS]
 set follower [mos_geometry $nfet 0 0 $MF]
@@ -24,13 +20,6 @@ set well_y [expr {[dict get $follower ring_y] + $margin}]
 # devices
 set sink [mos XMS $nfet 0 0 $MS viagr 100]
 set follower [mos XMF $nfet 0 $follower_y $MF viagr 100]
-if {$RG ne {}} {
-    set gate_resistor [res_geometry $poly 0 0 [dict get $RG L]]
-    set resistor_x [expr {-$well_x - 2.0 - [dict get $gate_resistor ring_x]}]
-    set resistor_y [expr {$follower_y - ([lindex [dict get $gate_resistor bottom] 1] \
-        + [lindex [dict get $gate_resistor bottom] 3]) / 2}]
-    set gate_resistor [resistor XRG $poly $resistor_x $resistor_y $RG]
-}
 
 # isolated p-well over deep n-well; the kit's proc draws the n-well ring round the box
 set well [list [expr {-$well_x}] [expr {$follower_y - $well_y}] $well_x [expr {$follower_y + $well_y}]]
@@ -54,15 +43,9 @@ column_via [dict get $sink ring_x] {*}[dict get $sink_wires source]
 # output, from the follower's source strap down to the sink's drain strap
 rect m2 -1.5 [lindex [dict get $sink_wires drain] 1] 1.5 [lindex [dict get $follower_wires source] 1]
 
-# gate resistor's far end to the follower's gate, or OUT1 straight in
+# OUT1 from outside the deep n-well onto the follower's gate connector
 set gate_x [dict get $follower_wires gate]
-if {$RG ne {}} {
-    rect m1 [lindex [dict get $gate_resistor bottom] 0] [expr {$follower_y - 0.3}] \
-        [lindex $gate_x 1] [expr {$follower_y + 0.3}]
-    set input [dict get $gate_resistor top]
-} else {
-    set input [list [expr {-$well_x - 2.0}] [expr {$follower_y - 0.3}] [lindex $gate_x 1] [expr {$follower_y + 0.3}]]
-}
+set input [list [expr {-$well_x - 2.0}] [expr {$follower_y - 0.3}] [lindex $gate_x 1] [expr {$follower_y + 0.3}]]
 
 # ports, in the schematic's order
 set left [expr {[lindex [dict get $follower columns] 0] - 0.2}]
