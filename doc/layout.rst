@@ -21,8 +21,10 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - paint one rectangle
    * - ``via CUT x1 y1 x2 y2``
      - a cut (``mcon``, ``via1``, ``via2``, ``via3``) with both of its layers 0.06 um larger all round
+   * - ``cut CUT x y``
+     - the same cut at its smallest size, centred at x y
    * - ``column_via x low high``
-     - a metal 1 column onto a metal 2 strap between ``low`` and ``high``
+     - a metal 1 column onto a metal 2 strap between ``low`` and ``high``, at least 0.26 um long, with the metals grown only along the column
    * - ``pin NAME LAYER x1 y1 x2 y2``
      - metal with a port label in the top cell; ports are numbered in the order that they are made
    * - ``device NAME MODEL x y PARAMETERS``
@@ -33,8 +35,24 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - diffusion columns (even ones drains), gate centres, gate contact rows, guard ring centre lines
    * - ``wire_mos GEOMETRY DRAIN_END SOURCE_END``
      - metal 2 drain strap above the centre line and source strap below, gate bars along both contact rows joined left of the guard ring
+   * - ``wire_narrow GEOMETRY X``
+     - a single finger under 1 um wide: its drain on a metal 2 stub up past the guard ring, its source on one down past it and right to x
    * - ``resistor``, ``res_geometry``
      - a ``res_high_po`` of the width in its model name, with the inner part of its metal 1 ends and its guard ring
+   * - ``transistor NAME MODEL x y SIZE PARAMETERS``
+     - ``mos`` with its wiring, kept by name for ``tie``; chooses the source riser's place (an inner source column at least 0.75 um from the first drain column, or else past the guard ring on a lengthened source strap)
+   * - ``channel y NETS``
+     - the y of one metal 4 track for each net, 0.8 um apart from y up
+   * - ``tie NAME TERMINAL NET LANES [X ...]``
+     - a riser from a transistor's drain, source, gate or body up to the net's track in a channel
+   * - ``tie_resistor GEOMETRY END NET LANES [OFFSET]``
+     - the same from a resistor's top or bottom end or its guard ring
+   * - ``riser x from to``, ``land NET y x``, ``draw_tracks``
+     - a metal 3 riser with a via 2 onto a metal 2 strap at ``from`` and a via 3 onto a track at ``to``; a point that a net's track must reach; the tracks, painted last from their first point to their last
+   * - ``reach MODEL SIZE``
+     - the room that a routed transistor takes left and right of its centre
+
+The routed cells (bias_dac, gm_replica, lna_core) share one scheme. Inside a device, drains and sources are metal 2 straps over metal 1 columns and the gate is metal 1. Every connection leaves a device upward on a metal 3 riser to a horizontal metal 4 track in the channel above the device's row. Nets that reach more than one channel are joined by vertical metal 3 trunks beside the rows, and the ports are labelled on those trunks or at the ends of tracks. The body riser stands on the guard ring's right-hand side, so every routed transistor has ``viagr 100``.
 
 rf_buffer
 ---------
@@ -67,23 +85,39 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
      - metal 1
      - MS's gate connector
 
-DAC unit array
---------------
+bias_dac
+--------
 
-``layout/dac_array.tcl`` holds the proc ``dac_array x y``, which draws the unit sources of bias_dac into the current cell so that the whole bias_dac cell can place it. Run on its own, the file draws the cell ``dac_array``. The active array has 4 rows of 21 slots, ringed by dummy units whose gates, drains and sources all go to VSS. Every weight except the single units takes pairs of slots mirrored through the centre, handed out in order of distance from it, so that each weight's centroid is the array's centre. The plan below has the top row first (O offset, 5 to 0 the binary weights, h the half unit, d a spare dummy).
+The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC with RX, MR, MRC and MEN over the array, and the switches right of the array's trunks. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) forms the next row. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Ten trunks on the right join the three channels.
+
+.. image:: layout/bias_dac.png
+
+The array is drawn by the proc ``dac_array x y`` in ``layout/dac_array.tcl``, from the unit sizes at the top of that file. It has 4 active rows of 22 slots, ringed by dummy units whose gates, drains and sources all go to VSS. The four middle slots take G0, GHALF and the two units of G1. Every other weight, the four reference diodes MI0 to MI3 included, takes pairs of slots mirrored through the centre, handed out in order of distance from it, so that each weight's centroid is the array's centre and the reference sees the same gradients as the outputs. The plan below has the top row first (O offset, 5 to 0 the binary weights, h the half unit, R a reference diode, d a spare dummy).
 
 ::
 
-   d O 5 4 5 O 4 4 O 5 2 O 3 5 5 5 4 5 O 4 5
-   5 2 5 O 5 5 O 3 4 5 1 h O 5 5 4 4 5 3 O 3
-   3 O 3 5 4 4 5 5 O 0 1 5 4 3 O 5 5 O 5 2 5
-   5 4 O 5 4 5 5 5 3 O 2 5 O 4 4 O 5 4 5 O d
+   d 5 4 5 3 5 5 4 5 4 5 3 O 2 O O O O R 5 3 5
+   O 5 2 4 5 5 3 R 5 O h 1 5 4 5 5 4 4 5 O O 4
+   4 O O 5 4 4 5 5 4 5 1 0 O 5 R 3 5 5 4 2 5 O
+   5 3 5 R O O O O 2 O 3 5 4 5 4 5 5 3 5 4 5 d
 
-Each unit's drain and source rise on metal 1 into a channel of metal 2 tracks above its row (VSS, GOFF, G5 down to G0, GHALF), and the tracks run right to one metal 3 trunk per output. The gates join along each row on local interconnect and run left on metal 1 to the VNREF trunk. A substrate tap crosses the foot of every channel and is tied through each source that passes over it, because no n-diffusion may lie 15 um or more from a tap (LU.2). The guard ring is tapped to VSS on its right-hand side.
+Each unit's drain and source rise on metal 1 into a channel of metal 2 lanes above its row (VSS, GOFF, G5 down to G0, GHALF, VNREF). The output lanes run right to the trunks, and the VNREF lane runs left to the metal 1 VNREF trunk, which also takes the gates. The gates join along each row on local interconnect. A substrate tap crosses the foot of every channel and is tied through each source that passes over it, because no n-diffusion may lie 15 um or more from a tap (LU.2). The guard ring is tapped to VSS on its right-hand side.
 
-.. image:: layout/dac_array.png
+.. list-table::
+   :header-rows: 1
 
-The array's LVS reference is cut from the bias_dac netlist: ``build/layout/dac_array.spice`` holds its ``XMU`` lines (XMUOFF_*, XMU0_* to XMU5_*, XMUH) under ``.subckt dac_array VSS VNREF GOFF G0 G1 G2 G3 G4 G5 GHALF``.
+   * - Port
+     - Layer
+     - Where
+   * - VDD, VSS, CAL_EN, VB, VCAS, VNREF, VBUF
+     - metal 3
+     - trunks on the right
+   * - IREF, CODE0 to CODE5
+     - metal 4
+     - right-hand ends of their tracks in the NMOS row's channel
+   * - IREP
+     - metal 4
+     - right-hand end of its track in the PMOS row's channel
 
 Sign-off
 --------
@@ -103,13 +137,11 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - at least -1.2 dB
      - -1.146 (tt), -1.118 (slow), -1.166 (fast)
      - signed off, 786 um2
-   * - ``signoff/dac_array.toml``
-     - dac_dnl: largest DNL of the binary span, outputs at 1.0 V, VNREF from four units at 5 uA, 30 mismatch samples at tt
-     - at most 0.5 LSB
-     - 0.085 to 0.717
-     - open
-
-The array's DNL comes from the unit's own mismatch (W 2 L 1, about 0.15 LSB sigma of the largest DNL), so the layout can't improve it.
+   * - ``signoff/bias_dac.toml``
+     - dac_vb_current: current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, from a bench-side copy of MR under a copy of MRC at VB and VCAS
+     - 211 to 257 uA (234 uA within 10%)
+     - 230.6 (tt), 222.3 (slow), 239.2 (fast)
+     - signed off, 26841 um2
 
 Drawing notes
 -------------
@@ -122,3 +154,8 @@ Drawing notes
 - A device placed on an odd 5 nm step gave Magic a sliver error inside a resistor, so origins go on the 10 nm grid.
 - Magic's hierarchical extraction lost the resistor of a placed cell. The checks extract the flattened layout, which is correct.
 - Port labels must be on metal in the top cell, so ``pin`` repaints the metal that it labels.
+- A single finger at L 0.15 has its columns 0.44 um apart, so a via pad grown 0.06 um across the column fails met1.2. ``column_via`` grows the metals only along the column.
+- A riser's via 2 and via 3 pads need 0.7 um between risers. A source riser on the last column stands too close to the body riser on the guard ring, which is why ``transistor`` runs such a source past the ring.
+- A metal 2 strap wider than 3 um needs 0.28 um to other metal 2 (met2.3b), so the body's via on the ring sits 0.5 um above the fingers.
+- The MIM generator always draws its bottom-plate contact, a via 3 strip with metal 4 along the right-hand edge, whatever ``bconnect`` says. Metal 3 not on the bottom plate must keep 1.34 um from the MIM (capm.11).
+- A track with a single via 3 is under the 0.24 um2 of met4.4a, so ``draw_tracks`` makes every track at least 0.64 um long.

@@ -40,9 +40,26 @@ proc via {cut x1 y1 x2 y2} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-# metal 1 column at x down onto metal 2 between low and high
+# a square cut of the smallest size centred at x y
+proc cut {name x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $name]
+    via $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal 1 column at x down onto metal 2 between low and high. The metals
+# grow only along the column, so that a pad clears the next column at the
+# 0.44 um pitch of a single short finger.
 proc column_via {x low high} {
-    via via1 [expr {$x - 0.13}] [expr {$low + 0.06}] [expr {$x + 0.13}] [expr {$high - 0.06}]
+    set low [expr {$low + 0.06}]
+    set high [expr {$high - 0.06}]
+    if {$high - $low < 0.26} {
+        set middle [expr {($low + $high) / 2}]
+        lassign [list [expr {$middle - 0.13}] [expr {$middle + 0.13}]] low high
+    }
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.13}] [expr {$low - 0.06}] [expr {$x + 0.13}] [expr {$high + 0.06}]
+    }
+    rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -115,13 +132,36 @@ proc wire_mos {geometry {drain_end {}} {source_end {}}} {
     }
     rect m2 $first [lindex $drain 0] $drain_end [lindex $drain 1]
     rect m2 $first [lindex $source 0] $source_end [lindex $source 1]
+    return [dict create drain $drain source $source gate [wire_gate $geometry]]
+}
 
+proc wire_gate {geometry} {
+    dict with geometry {}
     set left [expr {$x - $ring_x - 0.55}]
     set right [expr {[lindex $gates end] + $patch}]
     rect m1 $left [expr {$top - 0.115}] $right [expr {$top + 0.33}]
     rect m1 $left [expr {$bottom + 0.115}] $right [expr {$bottom - 0.33}]
     rect m1 $left [expr {$bottom - 0.33}] [expr {$left + 0.3}] [expr {$top + 0.33}]
-    return [dict create drain $drain source $source gate [list $left [expr {$left + 0.3}]]]
+    return [list $left [expr {$left + 0.3}]]
+}
+
+# A single finger under 1 um wide leaves no room for straps. Its drain rises
+# on a metal 2 stub past the guard ring, and its source drops on another and
+# runs right to x. Returns the stubs' ends as the strap spans.
+proc wire_narrow {geometry x_source} {
+    dict with geometry {}
+    lassign $columns drain source
+    foreach column $columns {
+        rect m1 [expr {$column - 0.13}] [expr {$y - 0.16}] [expr {$column + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$column - 0.13}] [expr {$y - 0.13}] [expr {$column + 0.13}] [expr {$y + 0.13}]
+    }
+    set high [expr {$y + $ring_y + 0.6}]
+    set low [expr {$y - $ring_y - 0.6}]
+    rect m2 [expr {$drain - 0.13}] [expr {$y - 0.16}] [expr {$drain + 0.13}] [expr {$high + 0.2}]
+    rect m2 [expr {$source - 0.13}] [expr {$low - 0.2}] [expr {$source + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$source - 0.13}] [expr {$low - 0.2}] [expr {$x_source + 0.2}] [expr {$low + 0.2}]
+    return [dict create drain [list [expr {$high - 0.2}] [expr {$high + 0.2}]] \
+        source [list [expr {$low - 0.2}] [expr {$low + 0.2}]] gate [wire_gate $geometry]]
 }
 
 # Where a res_high_po of length L, centred at x y, puts its metal 1 ends
@@ -141,4 +181,143 @@ proc res_geometry {model x y L} {
 proc resistor {name model x y size args} {
     device $name $model $x $y l [dict get $size L] {*}$args
     return [res_geometry $model $x $y [dict get $size L]]
+}
+
+# Routing above the devices: a metal 3 riser climbs from a metal 2 strap at
+# from to a metal 4 track at y, which runs along x for one net. Tracks are
+# painted at the end by draw_tracks, from their first riser to their last.
+set tracks [dict create]
+
+proc land {net y x} {
+    global tracks
+    set key [list $net [snapped $y]]
+    if {[dict exists $tracks $key]} {
+        lassign [dict get $tracks $key] low high
+        dict set tracks $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set tracks $key [list $x $x]
+    }
+}
+
+proc riser {x from to} {
+    cut via2 $x $from
+    rect m3 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $to
+    cut via3 $x $to
+}
+
+proc draw_tracks {} {
+    global tracks
+    dict for {key span} $tracks {
+        lassign $key net y
+        lassign $span low high
+        if {$high - $low < 0.2} {lassign [list [expr {$low - 0.1}] [expr {$high + 0.1}]] low high}
+        rect m4 [expr {$low - 0.22}] [expr {$y - 0.22}] [expr {$high + 0.22}] [expr {$y + 0.22}]
+    }
+}
+
+# the y of each net's track in a channel whose lowest track is at y
+proc channel {y nets} {
+    set result [dict create]
+    foreach net $nets {
+        dict set result $net $y
+        set y [expr {$y + 0.8}]
+    }
+    return $result
+}
+
+# A riser from one terminal of a wired transistor to its net's track: drain
+# and source from the middle of their straps, the gate from the top of its
+# connector, the body from the guard ring's right-hand side above the fingers
+# (the ring needs viagr). Each x is a riser; the default is the first drain
+# column, the first source column or the ring.
+proc hook {geometry wires terminal net track {places {}}} {
+    set centre [dict get $geometry y]
+    set half [dict get $geometry half]
+    switch $terminal {
+        drain - source {
+            lassign [dict get $wires $terminal] low high
+            set from [expr {($low + $high) / 2}]
+            if {$places eq {}} {
+                set places [lindex [dict get $geometry columns] [expr {$terminal eq "drain" ? 0 : 1}]]
+            }
+        }
+        gate {
+            set places [expr {[lindex [dict get $wires gate] 0] + 0.15}]
+            set from [expr {[dict get $geometry top] + 0.2}]
+            cut via1 $places $from
+        }
+        body {
+            set places [expr {[dict get $geometry x] + [dict get $geometry ring_x]}]
+            set from [expr {$centre + $half + 0.5}]
+            cut via1 $places $from
+        }
+    }
+    foreach x $places {
+        riser $x $from $track
+        land $net $track $x
+    }
+}
+
+# Transistors of a routed cell are kept by name with their wiring. The
+# source riser (the spot) stands on an inner source column 0.75 um or more
+# from the first drain column, or else the source strap runs on past the
+# guard ring to a riser of its own.
+set parts [dict create]
+
+proc transistor {name model x y size args} {
+    global parts
+    set geometry [mos $name $model $x $y $size {*}$args]
+    set columns [dict get $geometry columns]
+    set ring [expr {$x + [dict get $geometry ring_x]}]
+    set spot {}
+    foreach k {1 3} {
+        if {$k < [llength $columns] - 1 && [lindex $columns $k] - [lindex $columns 0] >= 0.75} {
+            set spot [lindex $columns $k]
+            break
+        }
+    }
+    if {[dict get $geometry half] < 0.5} {
+        set spot [expr {$ring + 0.9}]
+        set wires [wire_narrow $geometry $spot]
+    } elseif {$spot ne {}} {
+        set wires [wire_mos $geometry]
+    } else {
+        set spot [expr {$ring + 0.9}]
+        set wires [wire_mos $geometry {} [expr {$spot + 0.2}]]
+    }
+    dict set parts $name [dict create geometry $geometry wires $wires spot $spot]
+    return $geometry
+}
+
+# riser from a transistor's terminal to the net's track among lanes
+proc tie {name terminal net lanes {places {}}} {
+    global parts
+    set part [dict get $parts $name]
+    if {$terminal eq "source" && $places eq {}} {set places [dict get $part spot]}
+    hook [dict get $part geometry] [dict get $part wires] $terminal $net [dict get $lanes $net] $places
+}
+
+# space taken left and right of a transistor's centre, risers included
+proc reach {model size} {
+    set geometry [mos_geometry $model 0 0 $size]
+    return [list [expr {[dict get $geometry ring_x] + 1.1}] [expr {[dict get $geometry ring_x] + 1.5}]]
+}
+
+# riser from a resistor's top or bottom end, shifted by offset, or from the
+# right-hand side of its guard ring (body, which needs viagr)
+proc tie_resistor {geometry end net lanes {offset 0}} {
+    lassign [dict get $geometry top] left - right high
+    lassign [dict get $geometry bottom] - low
+    set x [expr {($left + $right) / 2}]
+    if {$end eq "body"} {
+        set x [expr {$x + [dict get $geometry ring_x]}]
+        set y [expr {($high + $low) / 2}]
+    } else {
+        lassign [dict get $geometry $end] - bottom - top
+        set x [expr {$x + $offset}]
+        set y [expr {($bottom + $top) / 2}]
+    }
+    cut via1 $x $y
+    riser $x $y [dict get $lanes $net]
+    land $net [dict get $lanes $net] $x
 }

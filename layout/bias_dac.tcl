@@ -1,0 +1,208 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] dac_array.tcl]
+start bias_dac
+
+# sizes, as in the schematic (the unit sources are in dac_array.tcl)
+set MK {W 2 L 4 nf 1}
+set MSOFF {W 4 L 0.15 nf 1}
+set MS {{W 1 L 0.15 nf 1} {W 1 L 0.15 nf 1} {W 2 L 0.15 nf 1} {W 4 L 0.15 nf 1} {W 8 L 0.15 nf 1} {W 16 L 0.15 nf 1}}
+set MSHALF {W 1 L 0.15 nf 1}
+set MEN {W 0.5 L 0.15 nf 1}
+set MEP {W 1 L 0.15 nf 1}
+set MPD {W 80 L 0.5 nf 8}
+set MPB {W 100 L 0.5 nf 10}
+set MPBS {W 40 L 0.15 nf 4}
+set MPR {W 100 L 0.5 nf 10}
+set MPRS {W 40 L 0.15 nf 4}
+set MPC {W 16 L 0.5 nf 2}
+set MQ {W 8 L 0.5 nf 1}
+set MH {W 8 L 0.5 nf 1}
+set MR {W 16 L 0.18 nf 2}
+set MRC {W 20 L 0.15 nf 2}
+set MC {W 1 L 0.6 nf 1}
+set MBD {W 2.4 L 0.5 nf 1}
+set RIN {L 1}
+set RX {L 5}
+set MIM {w 30 l 30}
+set caps {CREF VNREF CVB VB CCAS VCAS CBUF1 VBUF CBUF2 VBUF}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set poly sky130_fd_pr__res_high_po_1p41
+set mim sky130_fd_pr__cap_mim_m3_1
+
+# Floor plan, bottom up: the unit array with its output trunks on the right;
+# the NMOS row (bias devices over the array, switches right of the trunks)
+# under its channel; the PMOS mirror row under its channel; a channel for
+# the capacitors and the MIM row. Trunks on the right join the channels.
+set array [dac_array 0 0]
+lassign [dict get $array outline] - - array_right array_top
+
+proc place {name model size args} {
+    global cursor row_y
+    lassign [reach $model $size] before after
+    set x [snapped [expr {$cursor + $before}] 0.01]
+    set cursor [expr {$x + $after + 0.6}]
+    return [transistor $name $model $x $row_y $size {*}$args]
+}
+
+proc place_resistor {name model size args} {
+    global cursor row_y
+    set shape [res_geometry $model 0 0 [dict get $size L]]
+    set x [snapped [expr {$cursor + [dict get $shape ring_x] + 0.8}] 0.01]
+    set cursor [expr {$x + [dict get $shape ring_x] + 1.2}]
+    return [resistor $name $model $x $row_y $size {*}$args]
+}
+
+# NMOS row
+set tallest [dict get [mos_geometry $nfet 0 0 [lindex $MS 5]] ring_y]
+set row_y [expr {$array_top + $tallest + 1.5}]
+set lanes_b [channel [expr {$row_y + $tallest + 1.4}] {VSS VNREF IREF XR VB VCAS XT VBUF QP CAL_EN ENB SUM VDD
+    GOFF G0 G1 G2 G3 G4 G5 GHALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}]
+
+set cursor 0
+set rin [place_resistor XRIN $poly $RIN viagr 100]
+tie_resistor $rin top IREF $lanes_b -0.35
+tie_resistor $rin bottom VNREF $lanes_b 0.35
+tie_resistor $rin body VSS $lanes_b
+
+for {set unit 0} {$unit < 8} {incr unit} {
+    place XMK$unit $nfet $MK viagr 100
+    tie XMK$unit drain QP $lanes_b
+    tie XMK$unit gate VNREF $lanes_b
+    tie XMK$unit source VSS $lanes_b
+    tie XMK$unit body VSS $lanes_b
+}
+
+foreach {name size drain gate source} [list \
+        XMBD $MBD VBUF VBUF VSS XMC $MC VCAS VCAS XT XMR $MR XR VB VSS \
+        XMRC $MRC VB VCAS XR XMEN $MEN ENB CAL_EN VSS] {
+    place $name $nfet $size viagr 100
+    tie $name drain $drain $lanes_b
+    tie $name gate $gate $lanes_b
+    tie $name source $source $lanes_b
+    tie $name body VSS $lanes_b
+    if {$name eq "XMC"} {
+        set rx [place_resistor XRX $poly $RX viagr 100]
+        tie_resistor $rx top XT $lanes_b -0.35
+        tie_resistor $rx bottom VSS $lanes_b 0.35
+        tie_resistor $rx body VSS $lanes_b
+    }
+}
+
+# switches, right of the array's trunks
+set cursor [expr {$array_right + 1.0}]
+set switches [list XMSOFF $MSOFF VDD GOFF XMSHALF $MSHALF ENB GHALF]
+foreach bit {0 1 2 3 4 5} {
+    lappend switches XMS$bit [lindex $MS $bit] CODE$bit G$bit
+}
+foreach {name size gate source} $switches {
+    place $name $nfet $size viagr 100
+    tie $name drain SUM $lanes_b
+    tie $name gate $gate $lanes_b
+    tie $name source $source $lanes_b
+    tie $name body VSS $lanes_b
+}
+set right_end $cursor
+
+# array outputs, VNREF and VSS up to the channel
+foreach net {GOFF G0 G1 G2 G3 G4 G5 GHALF} {
+    lassign [dict get $array $net] x - high
+    set y [dict get $lanes_b $net]
+    rect m3 [expr {$x - 0.2}] [expr {$high - 0.5}] [expr {$x + 0.2}] $y
+    cut via3 $x $y
+    land $net $y $x
+}
+lassign [dict get $array VNREF] x - high
+cut via1 $x [expr {$high - 0.2}]
+riser $x [expr {$high - 0.2}] [dict get $lanes_b VNREF]
+land VNREF [dict get $lanes_b VNREF] $x
+lassign [dict get $array VSS] x - high
+cut via1 $x [expr {$high - 0.2}]
+riser $x [expr {$high - 0.2}] [dict get $lanes_b VSS]
+land VSS [dict get $lanes_b VSS] $x
+
+# PMOS row
+set tallest [dict get [mos_geometry $pfet 0 0 $MPB] ring_y]
+set row_y [expr {[dict get $lanes_b CODE5] + $tallest + 1.5}]
+set lanes_c [channel [expr {$row_y + $tallest + 1.4}] {VDD SUM PB VB VSS RP IREP ENB CAL_EN VCAS QP VBUF}]
+
+set cursor 0
+foreach {name size drain gate source} [list \
+        XMEP $MEP ENB CAL_EN VDD XMPD $MPD SUM SUM VDD XMPB $MPB PB SUM VDD XMPBS $MPBS VB VSS PB \
+        XMPR $MPR RP SUM VDD XMPRS $MPRS IREP ENB RP XMPC $MPC VCAS SUM VDD XMQ $MQ QP QP VDD \
+        XMH $MH VBUF QP VDD] {
+    place $name $pfet $size viagr 100
+    tie $name drain $drain $lanes_c
+    tie $name gate $gate $lanes_c
+    tie $name source $source $lanes_c
+    tie $name body VDD $lanes_c
+}
+
+# capacitors: top plates on metal 4 stubs, bottom plates joined on metal 3
+set lanes_d [channel [expr {[dict get $lanes_c VBUF] + 1.0}] {VSS VNREF VB VCAS VBUF}]
+set cap_y [expr {[dict get $lanes_d VBUF] + 17.8}]
+set cap_x 16
+foreach {name net} $caps {
+    device X$name $mim $cap_x $cap_y {*}$MIM
+    set x [expr {$cap_x - 0.5}]
+    set y [dict get $lanes_d $net]
+    rect m4 [expr {$x - 0.22}] [expr {$cap_y - 16.7}] [expr {$x + 0.22}] [expr {$cap_y - 14.3}]
+    cut via3 $x [expr {$cap_y - 16.7}]
+    rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$cap_y - 16.7}]
+    cut via3 $x $y
+    land $net $y $x
+    set x [expr {$cap_x - 8}]
+    set y [dict get $lanes_d VSS]
+    rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$cap_y - 14.7}]
+    cut via3 $x $y
+    land VSS $y $x
+    set cap_x [expr {$cap_x + 32}]
+}
+rect m3 0.07 [expr {$cap_y - 15.2}] [expr {$cap_x - 16.07}] [expr {$cap_y + 15.2}]
+
+# trunks
+set x [expr {max($right_end, $cap_x - 16) + 1.0}]
+set trunks [dict create]
+foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF} {
+    set ys {}
+    foreach lanes [list $lanes_b $lanes_c $lanes_d] {
+        if {[dict exists $lanes $net]} {lappend ys [dict get $lanes $net]}
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        cut via3 $x $y
+        land $net $y $x
+    }
+    dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
+    set x [expr {$x + 0.8}]
+}
+set edge [expr {$x + 0.8}]
+foreach net {IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5} {land $net [dict get $lanes_b $net] $edge}
+land IREP [dict get $lanes_c IREP] $edge
+draw_tracks
+
+# ports, in the schematic's order
+proc trunk_pin {net} {
+    global trunks
+    lassign [dict get $trunks $net] x low high
+    pin $net m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+}
+proc edge_pin {net lanes} {
+    global edge
+    set y [dict get $lanes $net]
+    pin $net m4 [expr {$edge - 0.22}] [expr {$y - 0.22}] [expr {$edge + 0.22}] [expr {$y + 0.22}]
+}
+trunk_pin VDD
+trunk_pin VSS
+edge_pin IREF $lanes_b
+foreach bit {0 1 2 3 4 5} {edge_pin CODE$bit $lanes_b}
+trunk_pin CAL_EN
+trunk_pin VB
+trunk_pin VCAS
+trunk_pin VNREF
+trunk_pin VBUF
+edge_pin IREP $lanes_c
+
+finish bias_dac
+quit -noprompt
