@@ -51,6 +51,12 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - a metal 3 riser with a via 2 onto a metal 2 strap at ``from`` and a via 3 onto a track at ``to``; a point that a net's track must reach; the tracks, painted last from their first point to their last
    * - ``reach MODEL SIZE``
      - the room that a routed transistor takes left and right of its centre
+   * - ``matched NAMES MODEL x y SIZE``
+     - transistors of one size on one diffusion in one guard ring, with two dummy fingers at each end and between them; sources on the outer columns, shared with the dummies
+   * - ``place``, ``place_resistor``, ``place_matched``
+     - the same devices placed left to right from the global ``cursor`` at the global ``row_y``
+   * - ``trunk NET x CHANNELS``, ``trunk_pin NET``, ``edge_pin NET LANES x``
+     - a metal 3 trunk through the net's track in each channel; a port on a trunk or at a track's end
 
 The routed cells (bias_dac, gm_replica, lna_core) share one scheme. Inside a device, drains and sources are metal 2 straps over metal 1 columns and the gate is metal 1. Every connection leaves a device upward on a metal 3 riser to a horizontal metal 4 track in the channel above the device's row. Nets that reach more than one channel are joined by vertical metal 3 trunks beside the rows, and the ports are labelled on those trunks or at the ends of tracks. The body riser stands on the guard ring's right-hand side, so every routed transistor has ``viagr 100``.
 
@@ -119,6 +125,33 @@ Each unit's drain and source rise on metal 1 into a channel of metal 2 lanes abo
      - metal 4
      - right-hand end of its track in the PMOS row's channel
 
+gm_replica
+----------
+
+The NMOS row holds the two legs, their cascodes MCA and MCB, the replica's own bias diode (MRR under MRRC), MOFF and MIN, and the delta chain's and threshold's current sinks with their enable switches. The PMOS devices and every resistor form the second row, and ten trunks on the right join the two channels.
+
+.. image:: layout/gm_replica.png
+
+The legs MLA and MLB are drawn by ``matched`` as D A D B D on one diffusion in one guard ring. D is a pair of dummy fingers, so every finger of either leg has a neighbour at the same pitch on both sides, and both legs see the same surroundings. The legs have M1's 8 um fingers, L 0.18 um and orientation. Each leg's outer columns are its sources, shared with the dummies, and its drains (XA, XB) are the ten inner odd columns. The dummies' gates and columns, the sources and the guard ring all go to VSS. LVS drops the dummies as shorted devices.
+
+The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB2 RA2 so that both legs' loads share one centroid. The threshold chains are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - VSS, IREP, CAL_EN, VRP
+     - metal 3
+     - trunks on the right
+   * - VCAS, VNREF
+     - metal 4
+     - right-hand ends of their tracks in the NMOS row's channel
+   * - VDD, VRN
+     - metal 4
+     - right-hand ends of their tracks in the second channel
+
 Sign-off
 --------
 
@@ -142,11 +175,16 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - 211 to 257 uA (234 uA within 10%)
      - 230.6 (tt), 222.3 (slow), 239.2 (fast)
      - signed off, 26841 um2
+   * - ``signoff/gm_replica.toml``
+     - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (112.5 and 506 uA), VCAS from a bench-side copy of MC over RX at a fifth of the DAC sum, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
+     - at least 10 mV
+     - 72.5 (tt), 58.0 (slow), 54.0 (fast)
+     - signed off, 8538 um2
 
 Drawing notes
 -------------
 
-- The generators leave the fingers of a transistor unconnected. Drains and sources alternate from the left-hand column (a drain), at a pitch of 2 max(L/2, 0.0925) + 0.29 um. Each column's metal 1 covers the finger's width, 0.23 um wide.
+- The generators leave the fingers of a transistor unconnected. Drains and sources alternate from the left-hand column (a drain), at a pitch of 2 max(L/2, 0.095) + 0.29 um for two or more fingers and L + 0.29 um for one. Each column's metal 1 covers the finger's width, 0.23 um wide.
 - Below L 0.26 um the gate contacts alternate between the rows above and below the fingers, so both rows must be wired. ``viagate 0`` keeps the gate contacts on local interconnect, which leaves metal 1 free for the columns to pass.
 - ``guard 1`` draws a tap ring on local interconnect only. ``viagr 100`` (or ``viagl``, ``viagt``, ``viagb``) adds metal 1 along one side. With the ring, the nfet generator paints p-well under the device and the ring.
 - An isolated p-well is p-well painted inside deep n-well. ``sky130::deep_nwell_draw`` paints the deep n-well over the box and its n-well ring 0.4 um outside and 1.03 um inside, with a tap on local interconnect only. rf_buffer keeps 0.6 um between that ring and the p-tap inside it, which passes.

@@ -38,22 +38,6 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set array [dac_array 0 0]
 lassign [dict get $array outline] - - array_right array_top
 
-proc place {name model size args} {
-    global cursor row_y
-    lassign [reach $model $size] before after
-    set x [snapped [expr {$cursor + $before}] 0.01]
-    set cursor [expr {$x + $after + 0.6}]
-    return [transistor $name $model $x $row_y $size {*}$args]
-}
-
-proc place_resistor {name model size args} {
-    global cursor row_y
-    set shape [res_geometry $model 0 0 [dict get $size L]]
-    set x [snapped [expr {$cursor + [dict get $shape ring_x] + 0.8}] 0.01]
-    set cursor [expr {$x + [dict get $shape ring_x] + 1.2}]
-    return [resistor $name $model $x $row_y $size {*}$args]
-}
-
 # NMOS row
 set tallest [dict get [mos_geometry $nfet 0 0 [lindex $MS 5]] ring_y]
 set row_y [expr {$array_top + $tallest + 1.5}]
@@ -62,8 +46,8 @@ set lanes_b [channel [expr {$row_y + $tallest + 1.4}] {VSS VNREF IREF XR VB VCAS
 
 set cursor 0
 set rin [place_resistor XRIN $poly $RIN viagr 100]
-tie_resistor $rin top IREF $lanes_b -0.35
-tie_resistor $rin bottom VNREF $lanes_b 0.35
+tie_resistor $rin top IREF $lanes_b -0.4
+tie_resistor $rin bottom VNREF $lanes_b 0.4
 tie_resistor $rin body VSS $lanes_b
 
 for {set unit 0} {$unit < 8} {incr unit} {
@@ -84,8 +68,8 @@ foreach {name size drain gate source} [list \
     tie $name body VSS $lanes_b
     if {$name eq "XMC"} {
         set rx [place_resistor XRX $poly $RX viagr 100]
-        tie_resistor $rx top XT $lanes_b -0.35
-        tie_resistor $rx bottom VSS $lanes_b 0.35
+        tie_resistor $rx top XT $lanes_b -0.4
+        tie_resistor $rx bottom VSS $lanes_b 0.4
         tie_resistor $rx body VSS $lanes_b
     }
 }
@@ -163,18 +147,8 @@ rect m3 0.07 [expr {$cap_y - 15.2}] [expr {$cap_x - 16.07}] [expr {$cap_y + 15.2
 
 # trunks
 set x [expr {max($right_end, $cap_x - 16) + 1.0}]
-set trunks [dict create]
 foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF} {
-    set ys {}
-    foreach lanes [list $lanes_b $lanes_c $lanes_d] {
-        if {[dict exists $lanes $net]} {lappend ys [dict get $lanes $net]}
-    }
-    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-    foreach y $ys {
-        cut via3 $x $y
-        land $net $y $x
-    }
-    dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
+    trunk $net $x [list $lanes_b $lanes_c $lanes_d]
     set x [expr {$x + 0.8}]
 }
 set edge [expr {$x + 0.8}]
@@ -183,26 +157,16 @@ land IREP [dict get $lanes_c IREP] $edge
 draw_tracks
 
 # ports, in the schematic's order
-proc trunk_pin {net} {
-    global trunks
-    lassign [dict get $trunks $net] x low high
-    pin $net m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
-}
-proc edge_pin {net lanes} {
-    global edge
-    set y [dict get $lanes $net]
-    pin $net m4 [expr {$edge - 0.22}] [expr {$y - 0.22}] [expr {$edge + 0.22}] [expr {$y + 0.22}]
-}
 trunk_pin VDD
 trunk_pin VSS
-edge_pin IREF $lanes_b
-foreach bit {0 1 2 3 4 5} {edge_pin CODE$bit $lanes_b}
+edge_pin IREF $lanes_b $edge
+foreach bit {0 1 2 3 4 5} {edge_pin CODE$bit $lanes_b $edge}
 trunk_pin CAL_EN
 trunk_pin VB
 trunk_pin VCAS
 trunk_pin VNREF
 trunk_pin VBUF
-edge_pin IREP $lanes_c
+edge_pin IREP $lanes_c $edge
 
 finish bias_dac
 quit -noprompt

@@ -91,7 +91,7 @@ proc device {name model x y args} {
 proc mos_geometry {model x y size} {
     dict with size {}
     set half [expr {double($W) / $nf / 2}]
-    set effective [expr {$nf > 1 ? max($L / 2.0, 0.0925) : $L / 2.0}]
+    set effective [expr {$nf > 1 ? max($L / 2.0, 0.095) : $L / 2.0}]
     set pitch [expr {2 * $effective + 0.29}]
     set columns {}
     set gates {}
@@ -201,7 +201,7 @@ proc land {net y x} {
 
 proc riser {x from to} {
     cut via2 $x $from
-    rect m3 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $to
+    rect m3 [expr {$x - 0.22}] $from [expr {$x + 0.22}] $to
     cut via3 $x $to
 }
 
@@ -320,4 +320,152 @@ proc tie_resistor {geometry end net lanes {offset 0}} {
     cut via1 $x $y
     riser $x $y [dict get $lanes $net]
     land $net [dict get $lanes $net] $x
+}
+
+# Transistors of equal size on one diffusion in one guard ring, with two
+# dummy fingers at each end and between them: D A D B D. Each transistor's
+# outer columns are sources, so that the dummies share them. Every source
+# and dummy column goes to one source strap, which also takes the guard
+# ring, so the body must be the source net. Each dummy's gates reach its
+# middle column on local interconnect. Below L 0.26 um the generator puts
+# the first finger's gate contact in the lower row and alternates from there,
+# so a dummy's first gate is reached in the lower row and its second in the
+# upper one, clear of the neighbours' contacts. The first transistor's gate connector is
+# left of the ring and any second one's right of it. Each transistor is kept
+# for tie with its first drain column as column 0.
+proc matched {names model x y size} {
+    global parts
+    dict with size {}
+    set count [llength $names]
+    set width [expr {double($W) / $nf}]
+    set pitch [expr {2 * max($L / 2.0, 0.095) + 0.29}]
+    set fingers [expr {$count * ($nf + 2) + 2}]
+    set half [expr {$width / 2}]
+    set row [expr {$half + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+    set top [expr {$y + $row}]
+    set bottom [expr {$y - $row}]
+    set patch [expr {max($L - 0.16, 0.17) / 2 + 0.06}]
+    set columns {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend columns [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+    }
+    set drain [list [expr {$y + 0.2}] [expr {$y + $half - 0.05}]]
+    set source [list [expr {$y - $half + 0.05}] [expr {$y - 0.2}]]
+    set ring_left [expr {[lindex $columns 0] - 0.57}]
+    set ring_right [expr {[lindex $columns end] + 0.57}]
+
+    # dummies and transistors, and the dummies' local interconnect
+    set drains {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set first [expr {$i * ($nf + 2)}]
+        set centre [expr {([lindex $columns $first] + [lindex $columns [expr {$first + 2}]]) / 2}]
+        mos [lindex $names [expr {min($i, $count - 1)}]]_dummy$i $model $centre $y \
+            [list W [expr {2 * $width}] L $L nf 2] guard 0 viagate 0
+        set middle [lindex $columns [expr {$first + 1}]]
+        set reach [expr {$pitch / 2 + 0.165}]
+        rect li [expr {$middle - 0.085}] [expr {$bottom - 0.085}] [expr {$middle + 0.085}] [expr {$top + 0.085}]
+        rect li [expr {$middle - $reach}] [expr {$bottom - 0.085}] \
+            [expr {$middle + ($L < 0.26 ? 0.085 : $reach)}] [expr {$bottom + 0.085}]
+        rect li [expr {$middle - ($L < 0.26 ? 0.085 : $reach)}] [expr {$top - 0.085}] \
+            [expr {$middle + $reach}] [expr {$top + 0.085}]
+        if {$i == $count} break
+
+        set name [lindex $names $i]
+        set start [expr {$first + 2}]
+        set own [lrange $columns $start [expr {$start + $nf}]]
+        set centre [expr {([lindex $own 0] + [lindex $own end]) / 2}]
+        mos $name $model $centre $y $size guard 0
+        for {set k 1} {$k < $nf} {incr k 2} {lappend drains [expr {$start + $k}]}
+
+        # gate bars along both contact rows to a connector outside the ring
+        set gate_first [expr {[lindex $own 0] + $pitch / 2 - $patch}]
+        set gate_last [expr {[lindex $own end] - $pitch / 2 + $patch}]
+        if {$i == 0} {
+            set connector [list [expr {$ring_left - 0.75}] [expr {$ring_left - 0.45}]]
+            set span [list [lindex $connector 0] $gate_last]
+        } else {
+            set connector [list [expr {$ring_right + 0.45}] [expr {$ring_right + 0.75}]]
+            set span [list $gate_first [lindex $connector 1]]
+        }
+        rect m1 [lindex $span 0] [expr {$top - 0.115}] [lindex $span 1] [expr {$top + 0.33}]
+        rect m1 [lindex $span 0] [expr {$bottom - 0.33}] [lindex $span 1] [expr {$bottom + 0.115}]
+        rect m1 [lindex $connector 0] [expr {$bottom - 0.33}] [lindex $connector 1] [expr {$top + 0.33}]
+
+        set strap [list [expr {[lindex $own 1] - 0.2}] [expr {[lindex $own end-1] + 0.2}]]
+        rect m2 [lindex $strap 0] [lindex $drain 0] [lindex $strap 1] [lindex $drain 1]
+        set geometry [dict create x $centre y $y columns [lrange $own 1 end] pitch $pitch half $half \
+            top $top bottom $bottom ring_x [expr {$ring_right - $centre}]]
+        dict set parts $name [dict create geometry $geometry spot [lindex $own [expr {$nf / 2}]] \
+            wires [dict create drain $drain source $source gate $connector]]
+    }
+
+    # columns onto the straps
+    for {set k 0} {$k <= $fingers} {incr k} {
+        column_via [lindex $columns $k] {*}[expr {$k in $drains ? $drain : $source}]
+    }
+    rect m2 [expr {[lindex $columns 0] - 0.2}] [lindex $source 0] [expr {$ring_right + 0.19}] [lindex $source 1]
+
+    # guard ring, tied to the source strap on its right-hand side
+    box values [snapped $ring_left]um [snapped [expr {$bottom - 0.51}]]um \
+        [snapped $ring_right]um [snapped [expr {$top + 0.51}]]um
+    sky130::subconn_guard_draw
+    via mcon [expr {$ring_right - 0.085}] [expr {$y - $half + 0.1}] [expr {$ring_right + 0.085}] [expr {$y + $half - 0.1}]
+    column_via $ring_right {*}$source
+    return [list [expr {$ring_left - 0.9}] [expr {$ring_right + 0.9}]]
+}
+
+# Rows are filled left to right from the global cursor at the global row_y.
+proc place {name model size args} {
+    global cursor row_y
+    lassign [reach $model $size] before after
+    set x [snapped [expr {$cursor + $before}] 0.01]
+    set cursor [expr {$x + $after + 0.6}]
+    return [transistor $name $model $x $row_y $size {*}$args]
+}
+
+proc place_resistor {name model size args} {
+    global cursor row_y
+    set shape [res_geometry $model 0 0 [dict get $size L]]
+    set x [snapped [expr {$cursor + [dict get $shape ring_x] + 0.8}] 0.01]
+    set cursor [expr {$x + [dict get $shape ring_x] + 1.2}]
+    return [resistor $name $model $x $row_y $size {*}$args]
+}
+
+proc place_matched {names model size} {
+    global cursor row_y
+    dict with size {}
+    set half [expr {([llength $names] * ($nf + 2) + 2) * (2 * max($L / 2.0, 0.095) + 0.29) / 2 + 1.6}]
+    set x [snapped [expr {$cursor + $half}] 0.01]
+    set cursor [expr {$x + $half + 0.6}]
+    return [matched $names $model $x $row_y $size]
+}
+
+# A metal 3 trunk at x through the net's track in every channel that has one
+set trunks [dict create]
+
+proc trunk {net x channels} {
+    global trunks
+    set ys {}
+    foreach lanes $channels {
+        if {[dict exists $lanes $net]} {lappend ys [dict get $lanes $net]}
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        cut via3 $x $y
+        land $net $y $x
+    }
+    dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
+}
+
+# port labels on a trunk, or on a track's end at x
+proc trunk_pin {net} {
+    global trunks
+    lassign [dict get $trunks $net] x low high
+    pin $net m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+}
+
+proc edge_pin {net lanes x} {
+    set y [dict get $lanes $net]
+    pin $net m4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
 }
