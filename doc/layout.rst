@@ -152,6 +152,38 @@ The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB
      - metal 4
      - right-hand ends of their tracks in the second channel
 
+lna_core
+--------
+
+The cell has four device rows under the MIM block, each with its channel above it:
+
+- the NMOS row, with M1 drawn by ``matched`` between two dummy fingers at each end, as the replica legs are, then M2, MKQ0 to MKQ3, the servo drive's NMOS mirror (MN1, MN2), the tail MT and the low-Vt pair MI1 and MI2;
+- the bleed cascode MB2 (200 fingers of 8 um) in its own n-well, its guard ring tied to P1, and MP2 in its own n-well on P1R;
+- the bleed source MB1 (150 fingers) and MP1 with their wells on VDD, MQ in its own n-well on SP, MD and the servo loads ML1 and ML2;
+- every resistor, vertical, the two RL units side by side, RF, the eight RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2.
+
+The 36 MIM units lie six to a row at a pitch of 33.2 um, which keeps each MIM 1.34 um from its neighbour's bottom plate (capm.11, met3.3d). CIN takes the first two rows and two units of the third, CF the rest of that row and two units of the fourth, then CBF and CS, CCASP and CC. Every unit reaches its two nets in the channel under its row. Twenty trunks on the right join the ten channels.
+
+.. image:: layout/lna_core.png
+
+The extraction adds about 86 fF between the plates' wiring of each 30 um MIM unit, so CIN gains 1.2 pF and CF 0.5 pF beside their model values, and the bottom plates put 355 fF from G to VSS. OUT1 carries 178 fF of wiring and junction capacitance, within the 0.25 pF of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - VDD, VSS, RFIN, OUT1
+     - metal 3
+     - trunks on the right
+   * - VB
+     - metal 4
+     - right-hand end of its track in the resistor row's channel
+   * - VCAS, VNREF
+     - metal 4
+     - right-hand ends of their tracks in the NMOS row's channel
+
 Sign-off
 --------
 
@@ -180,6 +212,11 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - at least 10 mV
      - 72.5 (tt), 58.0 (slow), 54.0 (fast)
      - signed off, 8538 um2
+   * - ``signoff/lna_core.toml``
+     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed 36 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
+     - at most -8 dB
+     - -12.45 (tt), -12.91 (slow), -11.59 (fast)
+     - signed off, 75326 um2
 
 Drawing notes
 -------------

@@ -469,3 +469,26 @@ proc edge_pin {net lanes x} {
     set y [dict get $lanes $net]
     pin $net m4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
 }
+
+# A MIM unit centred at x y. Its top plate leaves on a metal 4 stub down to
+# a via 3 that keeps 1.34 um of metal 3 clearance from the MIM (capm.11) and
+# drops in metal 3 to the top net's track; its bottom plate takes a metal 3
+# riser from the bottom net's track.
+proc mim {name x y size top bottom lanes} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w [dict get $size W] l [dict get $size L]
+    set reach [expr {[dict get $size L] / 2.0}]
+    set stub [expr {$y - $reach - 1.7}]
+    set at [expr {$x - 0.5}]
+    set track [dict get $lanes $top]
+    rect m4 [expr {$at - 0.22}] $stub [expr {$at + 0.22}] [expr {$y - $reach + 0.7}]
+    cut via3 $at $stub
+    rect m3 [expr {$at - 0.22}] $track [expr {$at + 0.22}] $stub
+    cut via3 $at $track
+    land $top $track $at
+
+    set at [expr {$x - [dict get $size W] / 4.0}]
+    set track [dict get $lanes $bottom]
+    rect m3 [expr {$at - 0.22}] $track [expr {$at + 0.22}] [expr {$y - $reach + 0.3}]
+    cut via3 $at $track
+    land $bottom $track $at
+}
