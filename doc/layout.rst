@@ -166,7 +166,7 @@ The 36 MIM units lie six to a row at a pitch of 33.2 um, which keeps each MIM 1.
 
 .. image:: layout/lna_core.png
 
-The extraction adds about 86 fF between the plates' wiring of each 30 um MIM unit, so CIN gains 1.2 pF and CF 0.5 pF beside their model values, and the bottom plates put 355 fF from G to VSS. OUT1 carries 178 fF of wiring and junction capacitance, within the 0.25 pF of the plan.
+Besides each 30 um MIM unit itself, the extraction reports about 86 fF between its two nets, so CIN gains 1.2 pF and CF 0.5 pF, and the bottom plates of both put 355 fF from G to VSS. OUT1 carries 178 fF of wiring and junction capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The extraction adds about 86 fF between the plates' wiring of each 30 um MIM uni
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. Every configuration passes with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -218,11 +218,13 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - -12.45 (tt), -12.91 (slow), -11.59 (fast)
      - signed off, 75326 um2
 
+The extraction is capacitance only, so the resistance of the routing does not enter these figures. The heavy currents (M1's source, the bleed through X, the RL and RSB units) run on 0.44 um risers and tracks and a single trunk, whose resistance and current density are not checked.
+
 Drawing notes
 -------------
 
 - The generators leave the fingers of a transistor unconnected. Drains and sources alternate from the left-hand column (a drain), at a pitch of 2 max(L/2, 0.095) + 0.29 um for two or more fingers and L + 0.29 um for one. Each column's metal 1 covers the finger's width, 0.23 um wide.
-- Below L 0.26 um the gate contacts alternate between the rows above and below the fingers, so both rows must be wired. ``viagate 0`` keeps the gate contacts on local interconnect, which leaves metal 1 free for the columns to pass.
+- Below L 0.26 um the gate contacts alternate between the rows above and below the fingers, starting in the lower row, so both rows must be wired. ``viagate 0`` keeps the gate contacts on local interconnect, which leaves metal 1 free for the columns to pass.
 - ``guard 1`` draws a tap ring on local interconnect only. ``viagr 100`` (or ``viagl``, ``viagt``, ``viagb``) adds metal 1 along one side. With the ring, the nfet generator paints p-well under the device and the ring.
 - An isolated p-well is p-well painted inside deep n-well. ``sky130::deep_nwell_draw`` paints the deep n-well over the box and its n-well ring 0.4 um outside and 1.03 um inside, with a tap on local interconnect only. rf_buffer keeps 0.6 um between that ring and the p-tap inside it, which passes.
 - ``sky130::subconn_draw`` and ``sky130::subconn_guard_draw`` draw a p-tap stripe and a p-tap ring on the box.
@@ -230,7 +232,7 @@ Drawing notes
 - Magic's hierarchical extraction lost the resistor of a placed cell. The checks extract the flattened layout, which is correct.
 - Port labels must be on metal in the top cell, so ``pin`` repaints the metal that it labels.
 - A single finger at L 0.15 has its columns 0.44 um apart, so a via pad grown 0.06 um across the column fails met1.2. ``column_via`` grows the metals only along the column.
-- A riser's via 2 and via 3 pads need 0.7 um between risers. A source riser on the last column stands too close to the body riser on the guard ring, which is why ``transistor`` runs such a source past the ring.
+- Risers are 0.44 um wide, as wide as their via pads, so that a short riser leaves no notch (met3.2), and stand at least 0.75 um apart. A source riser on the last column would stand too close to the body riser on the guard ring, which is why ``transistor`` runs such a source past the ring.
 - A metal 2 strap wider than 3 um needs 0.28 um to other metal 2 (met2.3b), so the body's via on the ring sits 0.5 um above the fingers.
 - The MIM generator always draws its bottom-plate contact, a via 3 strip with metal 4 along the right-hand edge, whatever ``bconnect`` says. Metal 3 not on the bottom plate must keep 1.34 um from the MIM (capm.11).
 - A track with a single via 3 is under the 0.24 um2 of met4.4a, so ``draw_tracks`` makes every track at least 0.64 um long.

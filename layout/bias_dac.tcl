@@ -23,13 +23,12 @@ set MC {W 1 L 0.6 nf 1}
 set MBD {W 2.4 L 0.5 nf 1}
 set RIN {L 1}
 set RX {L 5}
-set MIM {w 30 l 30}
+set MIM {W 30 L 30}
 set caps {CREF VNREF CVB VB CCAS VCAS CBUF1 VBUF CBUF2 VBUF}
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set poly sky130_fd_pr__res_high_po_1p41
-set mim sky130_fd_pr__cap_mim_m3_1
 
 # Floor plan, bottom up: the unit array with its output trunks on the right;
 # the NMOS row (bias devices over the array, switches right of the trunks)
@@ -128,19 +127,7 @@ set lanes_d [channel [expr {[dict get $lanes_c VBUF] + 1.0}] {VSS VNREF VB VCAS 
 set cap_y [expr {[dict get $lanes_d VBUF] + 17.8}]
 set cap_x 16
 foreach {name net} $caps {
-    device X$name $mim $cap_x $cap_y {*}$MIM
-    set x [expr {$cap_x - 0.5}]
-    set y [dict get $lanes_d $net]
-    rect m4 [expr {$x - 0.22}] [expr {$cap_y - 16.7}] [expr {$x + 0.22}] [expr {$cap_y - 14.3}]
-    cut via3 $x [expr {$cap_y - 16.7}]
-    rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$cap_y - 16.7}]
-    cut via3 $x $y
-    land $net $y $x
-    set x [expr {$cap_x - 8}]
-    set y [dict get $lanes_d VSS]
-    rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$cap_y - 14.7}]
-    cut via3 $x $y
-    land VSS $y $x
+    mim X$name $cap_x $cap_y $MIM $net VSS $lanes_d
     set cap_x [expr {$cap_x + 32}]
 }
 rect m3 0.07 [expr {$cap_y - 15.2}] [expr {$cap_x - 16.07}] [expr {$cap_y + 15.2}]

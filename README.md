@@ -42,7 +42,7 @@ The leaf cells are xschem schematics in `xschem/`. `xschem/bias_dac.sch` is gene
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one `signoff run signoff/siblna.toml` of the commit that carries this table, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search.
+All figures come from the schematic, from one `signoff run signoff/siblna.toml` of the commit that carries this table, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -61,6 +61,8 @@ All figures come from the schematic (no layout is drawn yet), from one `signoff 
 | cascode saturation margin, 64 codes | at least 0 mV | | 209 | | met |
 | load resistor drop, 64 codes | at most 0.5 V | | 0.473 (worst) | | met |
 | power after calibration | at most 45 mW | 25.3 | | | met |
+
+rf_buffer, bias_dac, gm_replica and lna_core are drawn and signed off each on its own configuration, with one row on the block alone; the layout reference gives their rows and figures. The whole-circuit configuration still simulates their schematics.
 
 At slow the search moves the gain away from 16 dB rather than towards it, so the replica's sense of gm times R does not yet follow the core over corners. The model, the logic's own benches and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending` with the other open rows.
 
