@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test signoff main schematics
-all: netlists cal
+all: netlists cal layout
 
 test: all
 	python3 -m pytest -q
@@ -38,3 +38,21 @@ build/cal/siblna_cal.vvp: rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 .PHONY: strongarm-check
 strongarm-check: build/xschem/strongarm.spice
 	python3 benches/blocks/strongarm_check.py --seeds 20
+
+LAYOUTS := rf_buffer bias_dac gm_replica lna_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/bias_dac.gds: layout/dac_array.tcl
+
+# pictures for the docs, from the built GDS
+layout-png: layout
+	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)
