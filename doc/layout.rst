@@ -208,10 +208,10 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - 230.6 (tt), 222.3 (slow), 239.2 (fast)
      - signed off, 26841 um2
    * - ``signoff/gm_replica.toml``
-     - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (112.5 and 506 uA), VCAS from a bench-side copy of MC over RX at a fifth of the DAC sum, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
+     - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (112.5 and 506 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
-     - 72.5 (tt), 58.0 (slow), 54.0 (fast)
-     - signed off, 8538 um2
+     - 57.3 (tt), 31.6 (slow), 45.6 (fast)
+     - signed off, 9574 um2
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed 36 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB

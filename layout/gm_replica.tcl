@@ -10,10 +10,10 @@ set SWITCH {W 1 L 0.15 nf 1}
 set MIN {W 0.5 L 0.15 nf 1}
 set SINK {W 4 L 4 nf 1}
 set FOOT {W 4 L 0.15 nf 1}
-set MKP {W 20 L 0.5 nf 2}
+set MKP {W 80 L 2 nf 8}
 set LOAD {L 2.4}
 set RD {L 14}
-set RK {L 19}
+set RK {L 18}
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
