@@ -14,15 +14,15 @@ set MPB {W 100 L 0.5 nf 10}
 set MPBS {W 40 L 0.15 nf 4}
 set MPR {W 100 L 0.5 nf 10}
 set MPRS {W 40 L 0.15 nf 4}
-set MPC {W 16 L 0.5 nf 2}
+set MPC {W 4 L 0.5 nf 1}
 set MQ {W 8 L 0.5 nf 1}
 set MH {W 8 L 0.5 nf 1}
 set MR {W 16 L 0.18 nf 2}
 set MRC {W 20 L 0.15 nf 2}
-set MC {W 1 L 0.6 nf 1}
+set MC {W 2 L 0.15 nf 1}
 set MBD {W 2.4 L 0.5 nf 1}
 set RIN {L 1}
-set RX {L 5}
+set RX {L 96}
 set MIM {W 30 L 30}
 set caps {CREF VNREF CVB VB CCAS VCAS CBUF1 VBUF CBUF2 VBUF}
 
@@ -65,12 +65,6 @@ foreach {name size drain gate source} [list \
     tie $name gate $gate $lanes_b
     tie $name source $source $lanes_b
     tie $name body VSS $lanes_b
-    if {$name eq "XMC"} {
-        set rx [place_resistor XRX $poly $RX viagr 100]
-        tie_resistor $rx top XT $lanes_b -0.4
-        tie_resistor $rx bottom VSS $lanes_b 0.4
-        tie_resistor $rx body VSS $lanes_b
-    }
 }
 
 # switches, right of the array's trunks
@@ -113,7 +107,7 @@ set lanes_c [channel [expr {$row_y + $tallest + 1.4}] {VDD SUM PB VB VSS RP IREP
 set cursor 0
 foreach {name size drain gate source} [list \
         XMEP $MEP ENB CAL_EN VDD XMPD $MPD SUM SUM VDD XMPB $MPB PB SUM VDD XMPBS $MPBS VB VSS PB \
-        XMPR $MPR RP SUM VDD XMPRS $MPRS IREP ENB RP XMPC $MPC VCAS SUM VDD XMQ $MQ QP QP VDD \
+        XMPR $MPR RP SUM VDD XMPRS $MPRS IREP ENB RP XMPC $MPC VCAS QP VDD XMQ $MQ QP QP VDD \
         XMH $MH VBUF QP VDD] {
     place $name $pfet $size viagr 100
     tie $name drain $drain $lanes_c
@@ -138,7 +132,16 @@ foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF} {
     trunk $net $x [list $lanes_b $lanes_c $lanes_d]
     set x [expr {$x + 0.8}]
 }
-set edge [expr {$x + 0.8}]
+
+# RX stands alone right of the trunks, because its body is taller than any row
+set shape [res_geometry $poly 0 0 [dict get $RX L]]
+set rx_x [snapped [expr {$x + [dict get $shape ring_x] + 0.8}] 0.01]
+set rx_y [snapped [expr {[lindex [dict get $array outline] 1] + [dict get $shape ring_y] + 0.1}] 0.01]
+set rx [resistor XRX $poly $rx_x $rx_y $RX viagr 100]
+tie_resistor $rx top XT $lanes_b -0.4
+tie_resistor $rx bottom VSS $lanes_b 0.4
+tie_resistor $rx body VSS $lanes_b
+set edge [expr {$rx_x + [dict get $shape ring_x] + 1.5}]
 foreach net {IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5} {land $net [dict get $lanes_b $net] $edge}
 land IREP [dict get $lanes_c IREP] $edge
 draw_tracks
