@@ -187,7 +187,7 @@ Besides each 30 um MIM unit itself, the extraction reports about 86 fF between i
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. Every configuration passes with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of rf_buffer, bias_dac and gm_replica pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ Each drawn cell has a configuration of kind analog with the specification's thre
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed 36 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
-     - -12.45 (tt), -12.91 (slow), -11.59 (fast)
-     - signed off, 75326 um2
+     - none on the current schematic
+     - not signed off, drawn for the previous schematic
 
 The extraction is capacitance only, so the resistance of the routing does not enter these figures. The heavy currents (M1's source, the bleed through X, the RL and RSB units) run on 0.44 um risers and tracks and a single trunk, whose resistance and current density are not checked.
 
