@@ -56,3 +56,8 @@ build/layout/bias_dac.gds: layout/dac_array.tcl
 # pictures for the docs, from the built GDS
 layout-png: layout
 	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all
+	signoff run crossings/siblna_crossings.toml

@@ -82,7 +82,7 @@ def lna_core():
                    ("ipin", "VCAS"), ("ipin", "VNREF")])
 
     sheet.group("input stage")
-    sheet.capacitor("CIN", "RFIN", "G", 30, 30, 14, "25 pF, 14 ohm at 470 MHz")
+    sheet.capacitor("CIN", "RFIN", "G", 30, 30, 28, "50 pF; its corner with the 50 ohm match sits at 64 MHz, so the MIM spread barely moves the band")
     sheet.mos("nfet", "M1", "X", "G", "VSS", "VSS", 640, 0.18, 80,
               "110 mS at 9 mA; 8 um fingers, shared with MR and the replica legs")
     sheet.mos("nfet", "M2", "OUT1", "VCAS", "X", "VSS", 480, 0.15, 64,
@@ -90,7 +90,7 @@ def lna_core():
     sheet.resistor("r5", "RL1", "VDD", "OUT1", 2.4, "RL is two units, 104 ohm; each replica load is the same pair")
     sheet.resistor("r5", "RL2", "VDD", "OUT1", 2.4)
     sheet.resistor("r5", "RF", "OUT1", "F", 5.0, "356 ohm, with gm RL sets 16 dB and the match")
-    sheet.capacitor("CF", "F", "G", 30, 30, 6, "11 pF feedback dc block")
+    sheet.capacitor("CF", "F", "G", 30, 30, 12, "22 pF feedback dc block, corner 20 MHz with RF")
     sheet.resistor("r1", "RB", "VB", "G", 12, "3 kohm, no switch; the replica has its own bias")
 
     sheet.group("bleed into the cascode node")
@@ -116,7 +116,7 @@ def lna_core():
     sheet.group("servo drive")
     sheet.mos("nfet", "MD", "VBP", "CTL", "SD", "VSS", 40, 0.5, 8,
               "degenerated, so CTL stays 0.4 V or more below VDD at every bleed current")
-    sheet.resistor("r1", "RDG", "SD", "VSS", 0.5)
+    sheet.resistor("r1", "RDG", "SD", "VSS", 0.6)
 
     sheet.group("servo amplifier")
     sheet.resistor("r1", "RS1", "OUT1", "SEN", 45, "sense 0.55 OUT1, which keeps the pair's tail above 0.1 V at slow")
@@ -165,23 +165,32 @@ def bias_dac():
         for unit in range(2 ** bit):
             sheet.mos("nfet", f"MU{bit}_{unit}", f"G{bit}", "VNREF", "VSS", "VSS", 2, 4, 1)
 
-    sheet.group("switches")
+    sheet.group("steering switches")
     sheet.mos("nfet", "MSOFF", "SUM", "VDD", "GOFF", "VSS", 4, 0.15)
     for bit, width in enumerate([1, 1, 2, 4, 8, 16]):
-        sheet.mos("nfet", f"MS{bit}", "SUM", f"CODE{bit}", f"G{bit}", "VSS", width, 0.15)
+        sheet.mos("nfet", f"MS{bit}", "SUM", f"CODE{bit}", f"G{bit}", "VSS", width, 0.15,
+                  note="a bit's current is steered, never stopped, so the units stay saturated and "
+                       "their gate charge does not kick VNREF" if bit == 0 else None)
+        sheet.mos("nfet", f"MX{bit}", "VDD", f"CODEB{bit}", f"G{bit}", "VSS", width, 0.15)
     sheet.mos("nfet", "MSHALF", "SUM", "ENB", "GHALF", "VSS", 1, 0.15)
+    sheet.mos("nfet", "MXHALF", "VDD", "CAL_EN", "GHALF", "VSS", 1, 0.15)
+
+    sheet.group("code inverters")
+    for bit in range(6):
+        sheet.mos("nfet", f"MIN{bit}", f"CODEB{bit}", f"CODE{bit}", "VSS", "VSS", 0.5, 0.15)
+        sheet.mos("pfet", f"MIP{bit}", f"CODEB{bit}", f"CODE{bit}", "VDD", "VDD", 1, 0.15)
     sheet.mos("nfet", "MEN", "ENB", "CAL_EN", "VSS", "VSS", 0.5, 0.15)
     sheet.mos("pfet", "MEP", "ENB", "CAL_EN", "VDD", "VDD", 1, 0.15)
 
     sheet.group("core and replica bias")
     sheet.mos("pfet", "MPD", "SUM", "SUM", "VDD", "VDD", 80, 0.5, 8)
-    sheet.mos("pfet", "MPB", "PB", "SUM", "VDD", "VDD", 100, 0.5, 10, "1.25 times the dac sum")
-    sheet.mos("pfet", "MPBS", "VB", "VSS", "PB", "VDD", 40, 0.15, 4, "always on, matches the replica's switch")
-    sheet.mos("nfet", "MRC", "VB", "VCAS", "XR", "VSS", 20, 0.15, 2)
-    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 16, 0.18, 2, "two fingers of M1, 1:40")
+    sheet.mos("pfet", "MPB", "PB", "SUM", "VDD", "VDD", 400, 0.5, 40, "five times the dac sum")
+    sheet.mos("pfet", "MPBS", "VB", "VSS", "PB", "VDD", 160, 0.15, 16, "always on, matches the replica's switch")
+    sheet.mos("nfet", "MRC", "VB", "VCAS", "XR", "VSS", 80, 0.15, 8)
+    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 64, 0.18, 8, "eight fingers of M1, 1:10; large for matching against the replica")
     sheet.capacitor("CVB", "VB", "VSS", 30, 30, 1)
-    sheet.mos("pfet", "MPR", "RP", "SUM", "VDD", "VDD", 100, 0.5, 10, "the replica's copy of MPB")
-    sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 40, 0.15, 4)
+    sheet.mos("pfet", "MPR", "RP", "SUM", "VDD", "VDD", 400, 0.5, 40, "the replica's copy of MPB")
+    sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 160, 0.15, 16)
 
     sheet.group("cascode bias")
     sheet.mos("pfet", "MPC", "VCAS", "QP", "VDD", "VDD", 4, 0.5, 1, "20 uA from the fixed buffer-bias mirror")
@@ -207,19 +216,19 @@ def gm_replica():
     sheet.group("enable and own bias")
     sheet.mos("nfet", "MIN", "ENB", "CAL_EN", "VSS", "VSS", 0.5, 0.15)
     sheet.mos("pfet", "MIP", "ENB", "CAL_EN", "VDD", "VDD", 1, 0.15)
-    sheet.mos("nfet", "MRRC", "IREP", "VCAS", "XRR", "VSS", 20, 0.15, 2, "copies of the dac's MRC and MR")
-    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 16, 0.18, 2)
+    sheet.mos("nfet", "MRRC", "IREP", "VCAS", "XRR", "VSS", 80, 0.15, 8, "copies of the dac's MRC and MR")
+    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 64, 0.18, 8)
     sheet.mos("nfet", "MOFF", "IREP", "ENB", "VSS", "VSS", 1, 0.15, 1, "legs off after calibration")
 
     sheet.group("delta chain")
-    sheet.mos("nfet", "MKN", "KD", "VNREF", "KS", "VSS", 4, 4, 1, "10 uA")
+    sheet.mos("nfet", "MKN", "KD", "VNREF", "KS", "VSS", 8, 8, 1, "8 uA; MKN, MDN and MTH are large because K rests on their ratio")
     sheet.mos("nfet", "MKS", "KS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.mos("pfet", "MKP", "KD", "KD", "VDD", "VDD", 80, 2, 8, "long, so push and pull match within 1%")
     sheet.mos("pfet", "MKU", "KD", "CAL_EN", "VDD", "VDD", 1, 0.15)
     sheet.mos("pfet", "MPU", "VGA", "KD", "VDD", "VDD", 80, 2, 8)
     sheet.resistor("r1", "RD1", "VGA", "IREP", 14, "3.5 kohm each side, delta near 73 mV")
     sheet.resistor("r1", "RD2", "IREP", "VGB", 14)
-    sheet.mos("nfet", "MDN", "VGB", "VNREF", "DS", "VSS", 4, 4, 1,
+    sheet.mos("nfet", "MDN", "VGB", "VNREF", "DS", "VSS", 8, 8, 1,
               "push and pull match, so the diode carries no chain current")
     sheet.mos("nfet", "MDS", "DS", "CAL_EN", "VSS", "VSS", 4, 0.15)
 
@@ -236,11 +245,13 @@ def gm_replica():
     sheet.group("threshold")
     for unit in range(1, 5):
         sheet.resistor("r1", f"RK{unit}", "DB" if unit == 1 else f"K{unit - 1}", "VRP" if unit == 4 else f"K{unit}",
-                       18, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
+                       17.3, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
     for unit in range(1, 5):
         sheet.resistor("r1", f"RN{unit}", "DA" if unit == 1 else f"N{unit - 1}", "VRN" if unit == 4 else f"N{unit}",
-                       18)
-    sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 4, 4, 1)
+                       17.3)
+    sheet.capacitor("CKP", "VRP", "VSS", 10, 10, 1, "holds the comparator's kickback under a tenth of an LSB")
+    sheet.capacitor("CKN", "VRN", "VSS", 10, 10, 1)
+    sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 8, 8, 1)
     sheet.mos("nfet", "MTS", "TS", "CAL_EN", "VSS", "VSS", 4, 0.15)
     sheet.write("gm_replica")
 

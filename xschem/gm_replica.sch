@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 680 -1000 0 0 {name=l13 lab=CAL_EN}
 C {devices/lab_pin.sym} 720 -1030 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l15 lab=ENB}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -850 0 0 {name=MRRC L=0.15 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -850 0 0 {name=MRRC L=0.15 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 720 -880 0 0 {name=l18 lab=IREP}
 C {devices/lab_pin.sym} 720 -820 0 0 {name=l19 lab=XRR}
 C {devices/lab_pin.sym} 720 -850 0 0 {name=l20 lab=VSS}
 T {copies of the dac's MRC and MR} 760 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=16 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 720 -520 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 720 -550 0 0 {name=l28 lab=VSS}
 T {legs off after calibration} 760 -560 0 0 0.2 0.2 {}
 T {delta chain} 1400 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1150 0 0 {name=MKN L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1150 0 0 {name=MKN L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1380 -1150 0 0 {name=l29 lab=VNREF}
 C {devices/lab_pin.sym} 1420 -1180 0 0 {name=l30 lab=KD}
 C {devices/lab_pin.sym} 1420 -1120 0 0 {name=l31 lab=KS}
 C {devices/lab_pin.sym} 1420 -1150 0 0 {name=l32 lab=VSS}
-T {10 uA} 1460 -1160 0 0 0.2 0.2 {}
+T {8 uA; MKN, MDN and MTH are large because K rests on their ratio} 1460 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1000 0 0 {name=MKS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -250 0 0 {name=RD2 L=14 model=res_hig
 C {devices/lab_pin.sym} 1400 -280 0 0 {name=l52 lab=IREP}
 C {devices/lab_pin.sym} 1400 -220 0 0 {name=l53 lab=VGB}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MDN L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MDN L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,52 +177,59 @@ C {devices/lab_pin.sym} 2100 -130 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l89 lab=DB}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l90 lab=VSS}
 T {threshold} 2800 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1180 0 0 {name=l91 lab=DB}
 C {devices/lab_pin.sym} 2800 -1120 0 0 {name=l92 lab=K1}
 C {devices/lab_pin.sym} 2780 -1150 0 0 {name=l93 lab=VSS}
 T {K is the ratio of RK to RD times the current ratio} 2840 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l94 lab=K1}
 C {devices/lab_pin.sym} 2800 -970 0 0 {name=l95 lab=K2}
 C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -880 0 0 {name=l97 lab=K2}
 C {devices/lab_pin.sym} 2800 -820 0 0 {name=l98 lab=K3}
 C {devices/lab_pin.sym} 2780 -850 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -730 0 0 {name=l100 lab=K3}
 C {devices/lab_pin.sym} 2800 -670 0 0 {name=l101 lab=VRP}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -580 0 0 {name=l103 lab=DA}
 C {devices/lab_pin.sym} 2800 -520 0 0 {name=l104 lab=N1}
 C {devices/lab_pin.sym} 2780 -550 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l106 lab=N1}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l107 lab=N2}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -280 0 0 {name=l109 lab=N2}
 C {devices/lab_pin.sym} 2800 -220 0 0 {name=l110 lab=N3}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -130 0 0 {name=l112 lab=N3}
 C {devices/lab_pin.sym} 2800 -70 0 0 {name=l113 lab=VRN}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 50 0 0 {name=MTH L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 50 0 0 {name=CKP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 20 0 0 {name=l115 lab=VRP}
+C {devices/lab_pin.sym} 2800 80 0 0 {name=l116 lab=VSS}
+T {holds the comparator's kickback under a tenth of an LSB} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=CKN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 0 0 {name=l117 lab=VRN}
+C {devices/lab_pin.sym} 2800 230 0 0 {name=l118 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 350 0 0 {name=MTH L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 50 0 0 {name=l115 lab=VNREF}
-C {devices/lab_pin.sym} 2820 20 0 0 {name=l116 lab=VRP}
-C {devices/lab_pin.sym} 2820 80 0 0 {name=l117 lab=TS}
-C {devices/lab_pin.sym} 2820 50 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MTS L=0.15 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2780 350 0 0 {name=l119 lab=VNREF}
+C {devices/lab_pin.sym} 2820 320 0 0 {name=l120 lab=VRP}
+C {devices/lab_pin.sym} 2820 380 0 0 {name=l121 lab=TS}
+C {devices/lab_pin.sym} 2820 350 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 500 0 0 {name=MTS L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 200 0 0 {name=l119 lab=CAL_EN}
-C {devices/lab_pin.sym} 2820 170 0 0 {name=l120 lab=TS}
-C {devices/lab_pin.sym} 2820 230 0 0 {name=l121 lab=VSS}
-C {devices/lab_pin.sym} 2820 200 0 0 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l123 lab=CAL_EN}
+C {devices/lab_pin.sym} 2820 470 0 0 {name=l124 lab=TS}
+C {devices/lab_pin.sym} 2820 530 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l126 lab=VSS}
