@@ -128,13 +128,13 @@ Each unit's drain and source rise on metal 1 into a channel of metal 2 lanes abo
 gm_replica
 ----------
 
-The NMOS row holds the two legs, their cascodes MCA and MCB, the replica's own bias diode (MRR under MRRC), MOFF and MIN, and the delta chain's and threshold's current sinks with their enable switches. The PMOS devices and every resistor form the second row, and ten trunks on the right join the two channels.
+The NMOS row holds the two legs, their cascodes MCA and MCB, the replica's own bias diode (MRR under MRRC), MOFF and MIN, and the delta chain's and threshold's current sinks with their enable switches. The PMOS devices and every resistor form the second row. The kickback capacitors CKP and CKN (one 10 um MIM unit each) lie above a third channel at the left-hand end, and eleven trunks on the right join the three channels.
 
 .. image:: layout/gm_replica.png
 
 The legs MLA and MLB are drawn by ``matched`` as D A D B D on one diffusion in one guard ring. D is a pair of dummy fingers, so every finger of either leg has a neighbour at the same pitch on both sides, and both legs see the same surroundings. The legs have M1's 8 um fingers, L 0.18 um and orientation. Each leg's outer columns are its sources, shared with the dummies, and its drains (XA, XB) are the ten inner odd columns. The dummies' gates and columns, the sources and the guard ring all go to VSS. LVS drops the dummies as shorted devices.
 
-The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB2 RA2 so that both legs' loads share one centroid. The threshold chains are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation.
+The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB2 RA2 so that both legs' loads share one centroid. The threshold chains (L 17.3 um) are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation. MRR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the DAC's MR, and MRRC copies MRC. The current sinks MKN, MDN and MTH, on whose ratio K rests, are single fingers of W 8 um and L 8 um in one orientation.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +208,10 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - 229.9 (tt), 221.7 (slow), 238.9 (fast)
      - signed off, 27449 um2
    * - ``signoff/gm_replica.toml``
-     - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (112.5 and 506 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
+     - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
-     - 57.3 (tt), 31.6 (slow), 45.6 (fast)
-     - signed off, 9574 um2
+     - 53.9 (tt), 24.6 (slow), 55.6 (fast)
+     - 11790 um2, ``SIGNOFF PASS gm_replica: 5 passed; not applicable: lef, rebuilt, goals, faults``
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed 36 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB

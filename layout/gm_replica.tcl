@@ -4,16 +4,17 @@ start gm_replica
 # sizes, as in the schematic
 set MLA {W 160 L 0.18 nf 20}
 set MCA {W 192 L 0.15 nf 24}
-set MRRC {W 20 L 0.15 nf 2}
-set MRR {W 16 L 0.18 nf 2}
+set MRRC {W 80 L 0.15 nf 8}
+set MRR {W 64 L 0.18 nf 8}
 set SWITCH {W 1 L 0.15 nf 1}
 set MIN {W 0.5 L 0.15 nf 1}
-set SINK {W 4 L 4 nf 1}
+set SINK {W 8 L 8 nf 1}
 set FOOT {W 4 L 0.15 nf 1}
 set MKP {W 80 L 2 nf 8}
 set LOAD {L 2.4}
 set RD {L 14}
-set RK {L 18}
+set RK {L 17.3}
+set MIM {W 10 L 10}
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
@@ -22,9 +23,10 @@ set narrow sky130_fd_pr__res_high_po_1p41
 
 # Floor plan: the NMOS row under its channel, with the two legs on one
 # diffusion between dummies and their cascodes beside them; then the PMOS
-# devices and every resistor in one row under the second channel. The loads
-# and the threshold chains are interleaved, all of one orientation. Trunks
-# on the right join the channels.
+# devices and every resistor in one row under the second channel; the two
+# kickback capacitors over a third channel. The loads and the threshold
+# chains are interleaved, all of one orientation. Trunks on the right join
+# the channels.
 
 # NMOS row
 set tallest [dict get [mos_geometry $nfet 0 0 $MCA] ring_y]
@@ -97,10 +99,19 @@ foreach {name top bottom} {XRK1 DB K1 XRN1 DA N1 XRN2 N1 N2 XRK2 K1 K2 XRK3 K2 K
 }
 set right_end [expr {max($right_end, $cursor)}]
 
+# kickback capacitors
+set lanes_c [channel [expr {[dict get $lanes_b VRN] + 1.0}] {VSS VRP VRN}]
+set cap_y [expr {[dict get $lanes_c VRN] + 7.8}]
+set cap_x 6
+foreach {name net} {XCKP VRP XCKN VRN} {
+    mim $name $cap_x $cap_y $MIM $net VSS $lanes_c
+    set cap_x [expr {$cap_x + 13.2}]
+}
+
 # trunks
 set x [expr {$right_end + 1.0}]
-foreach net {VSS IREP CAL_EN VRP DA DB VGA VGB KD ENB} {
-    trunk $net $x [list $lanes_a $lanes_b]
+foreach net {VSS IREP CAL_EN VRP VRN DA DB VGA VGB KD ENB} {
+    trunk $net $x [list $lanes_a $lanes_b $lanes_c]
     set x [expr {$x + 0.8}]
 }
 set edge [expr {$x + 0.8}]
