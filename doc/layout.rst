@@ -94,7 +94,7 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
 bias_dac
 --------
 
-The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and the switches right of the array's trunks. RX (L 96 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 22 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) forms the next row. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Ten trunks on the right join the three channels.
+The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 96 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 22 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
 
 .. image:: layout/bias_dac.png
 
@@ -203,10 +203,10 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - -1.146 (tt), -1.118 (slow), -1.166 (fast)
      - signed off, 786 um2
    * - ``signoff/bias_dac.toml``
-     - dac_vb_current: current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, from a bench-side copy of MR under a copy of MRC at VB and VCAS
+     - dac_vb_current: a quarter of the current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, in a bench-side copy of two of MR's fingers under two of MRC's at VB and VCAS
      - 211 to 257 uA (234 uA within 10%)
      - 229.9 (tt), 221.7 (slow), 238.9 (fast)
-     - signed off, 27449 um2
+     - 41905 um2, ``SIGNOFF PASS bias_dac: 5 passed; not applicable: lef, rebuilt, goals, faults``
    * - ``signoff/gm_replica.toml``
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV

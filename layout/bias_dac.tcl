@@ -10,15 +10,15 @@ set MSHALF {W 1 L 0.15 nf 1}
 set MEN {W 0.5 L 0.15 nf 1}
 set MEP {W 1 L 0.15 nf 1}
 set MPD {W 80 L 0.5 nf 8}
-set MPB {W 100 L 0.5 nf 10}
-set MPBS {W 40 L 0.15 nf 4}
-set MPR {W 100 L 0.5 nf 10}
-set MPRS {W 40 L 0.15 nf 4}
+set MPB {W 400 L 0.5 nf 40}
+set MPBS {W 160 L 0.15 nf 16}
+set MPR {W 400 L 0.5 nf 40}
+set MPRS {W 160 L 0.15 nf 16}
 set MPC {W 4 L 0.5 nf 1}
 set MQ {W 8 L 0.5 nf 1}
 set MH {W 8 L 0.5 nf 1}
-set MR {W 16 L 0.18 nf 2}
-set MRC {W 20 L 0.15 nf 2}
+set MR {W 64 L 0.18 nf 8}
+set MRC {W 80 L 0.15 nf 8}
 set MC {W 2 L 0.15 nf 1}
 set MBD {W 2.4 L 0.5 nf 1}
 set RIN {L 1}
@@ -31,8 +31,8 @@ set pfet sky130_fd_pr__pfet_01v8
 set poly sky130_fd_pr__res_high_po_1p41
 
 # Floor plan, bottom up: the unit array with its output trunks on the right;
-# the NMOS row (bias devices over the array, switches right of the trunks)
-# under its channel; the PMOS mirror row under its channel; a channel for
+# the NMOS row (bias devices over the array, steering switches and the code
+# inverters' NMOS right of the trunks) under its channel; the PMOS mirror row under its channel; a channel for
 # the capacitors and the MIM row. Trunks on the right join the channels.
 set array [dac_array 0 0]
 lassign [dict get $array outline] - - array_right array_top
@@ -41,7 +41,7 @@ lassign [dict get $array outline] - - array_right array_top
 set tallest [dict get [mos_geometry $nfet 0 0 [lindex $MS 5]] ring_y]
 set row_y [expr {$array_top + $tallest + 1.5}]
 set lanes_b [channel [expr {$row_y + $tallest + 1.4}] {VSS VNREF IREF XR VB VCAS XT VBUF QP CAL_EN ENB SUM VDD
-    GOFF G0 G1 G2 G3 G4 G5 GHALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5}]
+    GOFF G0 G1 G2 G3 G4 G5 GHALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5}]
 
 set cursor 0
 set rin [place_resistor XRIN $poly $RIN viagr 100]
@@ -67,15 +67,18 @@ foreach {name size drain gate source} [list \
     tie $name body VSS $lanes_b
 }
 
-# switches, right of the array's trunks
+# steering switches and inverters, right of the array's trunks
 set cursor [expr {$array_right + 1.0}]
-set switches [list XMSOFF $MSOFF VDD GOFF XMSHALF $MSHALF ENB GHALF]
+set switches [list XMSOFF $MSOFF SUM VDD GOFF XMSHALF $MSHALF SUM ENB GHALF XMXHALF $MSHALF VDD CAL_EN GHALF]
 foreach bit {0 1 2 3 4 5} {
-    lappend switches XMS$bit [lindex $MS $bit] CODE$bit G$bit
+    lappend switches XMS$bit [lindex $MS $bit] SUM CODE$bit G$bit XMX$bit [lindex $MS $bit] VDD CODEB$bit G$bit
 }
-foreach {name size gate source} $switches {
+foreach bit {0 1 2 3 4 5} {
+    lappend switches XMIN$bit $MEN CODEB$bit CODE$bit VSS
+}
+foreach {name size drain gate source} $switches {
     place $name $nfet $size viagr 100
-    tie $name drain SUM $lanes_b
+    tie $name drain $drain $lanes_b
     tie $name gate $gate $lanes_b
     tie $name source $source $lanes_b
     tie $name body VSS $lanes_b
@@ -101,14 +104,17 @@ land VSS [dict get $lanes_b VSS] $x
 
 # PMOS row
 set tallest [dict get [mos_geometry $pfet 0 0 $MPB] ring_y]
-set row_y [expr {[dict get $lanes_b CODE5] + $tallest + 1.5}]
-set lanes_c [channel [expr {$row_y + $tallest + 1.4}] {VDD SUM PB VB VSS RP IREP ENB CAL_EN VCAS QP VBUF}]
+set row_y [expr {[dict get $lanes_b CODEB5] + $tallest + 1.5}]
+set lanes_c [channel [expr {$row_y + $tallest + 1.4}] {VDD SUM PB VB VSS RP IREP ENB CAL_EN VCAS QP VBUF
+    CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5}]
 
 set cursor 0
 foreach {name size drain gate source} [list \
         XMEP $MEP ENB CAL_EN VDD XMPD $MPD SUM SUM VDD XMPB $MPB PB SUM VDD XMPBS $MPBS VB VSS PB \
         XMPR $MPR RP SUM VDD XMPRS $MPRS IREP ENB RP XMPC $MPC VCAS QP VDD XMQ $MQ QP QP VDD \
-        XMH $MH VBUF QP VDD] {
+        XMH $MH VBUF QP VDD XMIP0 $MEP CODEB0 CODE0 VDD XMIP1 $MEP CODEB1 CODE1 VDD \
+        XMIP2 $MEP CODEB2 CODE2 VDD XMIP3 $MEP CODEB3 CODE3 VDD XMIP4 $MEP CODEB4 CODE4 VDD \
+        XMIP5 $MEP CODEB5 CODE5 VDD] {
     place $name $pfet $size viagr 100
     tie $name drain $drain $lanes_c
     tie $name gate $gate $lanes_c
@@ -117,7 +123,7 @@ foreach {name size drain gate source} [list \
 }
 
 # capacitors: top plates on metal 4 stubs, bottom plates joined on metal 3
-set lanes_d [channel [expr {[dict get $lanes_c VBUF] + 1.0}] {VSS VNREF VB VCAS VBUF}]
+set lanes_d [channel [expr {[dict get $lanes_c CODEB5] + 1.0}] {VSS VNREF VB VCAS VBUF}]
 set cap_y [expr {[dict get $lanes_d VBUF] + 17.8}]
 set cap_x 16
 foreach {name net} $caps {
@@ -128,7 +134,8 @@ rect m3 0.07 [expr {$cap_y - 15.2}] [expr {$cap_x - 16.07}] [expr {$cap_y + 15.2
 
 # trunks
 set x [expr {max($right_end, $cap_x - 16) + 1.0}]
-foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF} {
+foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+        CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5} {
     trunk $net $x [list $lanes_b $lanes_c $lanes_d]
     set x [expr {$x + 0.8}]
 }
