@@ -157,16 +157,16 @@ lna_core
 
 The cell has four device rows under the MIM block, each with its channel above it:
 
-- the NMOS row, with M1 drawn by ``matched`` between two dummy fingers at each end, as the replica legs are, then M2, MKQ0 to MKQ3, the servo drive's NMOS mirror (MN1, MN2), the tail MT and the low-Vt pair MI1 and MI2;
+- the NMOS row, with M1 drawn by ``matched`` between two dummy fingers at each end, as the replica legs are, then M2 (64 fingers), MKQ, the servo drive MD, the tail MT and the low-Vt pair MI1 and MI2;
 - the bleed cascode MB2 (200 fingers of 8 um) in its own n-well, its guard ring tied to P1, and MP2 in its own n-well on P1R;
-- the bleed source MB1 (150 fingers) and MP1 with their wells on VDD, MQ in its own n-well on SP, MD and the servo loads ML1 and ML2;
-- every resistor, vertical, the two RL units side by side, RF, the eight RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2.
+- the bleed source MB1 (150 fingers) and MP1 with their wells on VDD, MQ in its own n-well on SP, and the servo loads ML1 and ML2;
+- every resistor, vertical, the two RL units side by side, RF, the eight RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2. RSP is a res_high_po_5p73 unit like RSB.
 
-The 36 MIM units lie six to a row at a pitch of 33.2 um, which keeps each MIM 1.34 um from its neighbour's bottom plate (capm.11, met3.3d). CIN takes the first two rows and two units of the third, CF the rest of that row and two units of the fourth, then CBF and CS, CCASP and CC. Every unit reaches its two nets in the channel under its row. Twenty trunks on the right join the ten channels.
+The 64 MIM units lie six to a row in eleven rows at a pitch of 33.2 um, which keeps each MIM 1.34 um from its neighbour's bottom plate (capm.11, met3.3d). CIN's 28 units take the first four rows and four units of the fifth, and CF's 12 the rest of that row, the sixth and four units of the seventh, which ends with CBF and CS. The eighth row starts with the two units of CCASP, and the 20 units of CC fill the rest. Every unit reaches its two nets in the channel under its row. Nineteen trunks on the right join the fifteen channels.
 
 .. image:: layout/lna_core.png
 
-Besides each 30 um MIM unit itself, the extraction reports about 86 fF between its two nets, so CIN gains 1.2 pF and CF 0.5 pF, and the bottom plates of both put 355 fF from G to VSS. OUT1 carries 178 fF of wiring and junction capacitance.
+Besides each 30 um MIM unit itself, the extraction reports about 85 fF between its two nets, so CIN gains 2.4 pF and CF 1.0 pF, and the bottom plates of both put 662 fF from G to VSS. CC gains 1.75 pF in the same way. OUT1 carries 236 fF of wiring and junction capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ Besides each 30 um MIM unit itself, the extraction reports about 86 fF between i
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of rf_buffer, bias_dac and gm_replica pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +213,10 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - 53.9 (tt), 24.6 (slow), 55.6 (fast)
      - 11790 um2, ``SIGNOFF PASS gm_replica: 5 passed; not applicable: lef, rebuilt, goals, faults``
    * - ``signoff/lna_core.toml``
-     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed 36 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
+     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
-     - none on the current schematic
-     - not signed off, drawn for the previous schematic
+     - -14.18 (tt), -14.66 (slow), -13.20 (fast)
+     - 112590 um2, ``SIGNOFF PASS lna_core: 5 passed; not applicable: lef, rebuilt, goals, faults``
 
 The extraction is capacitance only, so the resistance of the routing does not enter these figures. The heavy currents (M1's source, the bleed through X, the RL and RSB units) run on 0.44 um risers and tracks and a single trunk, whose resistance and current density are not checked.
 

@@ -3,25 +3,24 @@ start lna_core
 
 # sizes, as in the schematic
 set M1 {W 640 L 0.18 nf 80}
-set M2 {W 240 L 0.15 nf 32}
+set M2 {W 480 L 0.15 nf 64}
 set MKQ {W 2 L 4 nf 1}
-set MN {W 20 L 0.5 nf 4}
 set MT {W 8 L 1 nf 4}
-set MI {W 16 L 1 nf 4}
+set MI {W 32 L 2 nf 8}
 set MB1 {W 1200 L 0.35 nf 150}
 set MB2 {W 1600 L 0.35 nf 200}
-set MP1 {W 20 L 0.35 nf 2}
-set MP2 {W 26.7 L 0.35 nf 4}
-set MQ {W 1.2 L 1 nf 1}
-set MD {W 80 L 0.15 nf 8}
-set ML {W 8 L 0.5 nf 2}
+set MP1 {W 30 L 0.35 nf 3}
+set MP2 {W 40 L 0.35 nf 4}
+set MQ {W 1.2 L 4 nf 1}
+set MD {W 40 L 0.5 nf 8}
+set ML {W 16 L 2 nf 4}
 set RL {L 2.4}
 set RF {L 5.0}
 set RSB {L 1.2}
 set RB {L 12}
-set RSP {L 3.4}
-set RBF {L 12}
-set RDG {L 1}
+set RSP {L 11.1}
+set RBF {L 4}
+set RDG {L 0.6}
 set RS1 {L 45}
 set RS2 {L 55}
 set RR1 {L 52}
@@ -38,9 +37,8 @@ set narrow sky130_fd_pr__res_high_po_1p41
 
 # Floor plan, bottom up: the NMOS row with M1 between dummies and M2 beside
 # it; the bleed cascode MB2 in its own n-well; the bleed source MB1 with the
-# mirror, the servo drive and the servo loads; every resistor; six rows of
-# MIM units. Each row has its channel above it and trunks on the right join
-# the channels.
+# mirror and the servo loads; every resistor; eleven rows of MIM units. Each
+# row has its channel above it and trunks on the right join the channels.
 
 proc columns_at {name indices} {
     global parts
@@ -51,7 +49,7 @@ proc columns_at {name indices} {
 # NMOS row
 set row_y 0
 set tallest [dict get [mos_geometry $nfet 0 0 $M1] ring_y]
-set lanes_1 [channel [expr {$tallest + 1.4}] {VSS X G OUT1 VCAS VCASP VNREF D1 VBP TL O1 SEN CTL REF}]
+set lanes_1 [channel [expr {$tallest + 1.4}] {VSS X G OUT1 VCAS VCASP VNREF VBP SD TL O1 SEN CTL REF}]
 
 set cursor 0
 place_matched XM1 $nfet $M1
@@ -60,16 +58,14 @@ tie XM1 source VSS $lanes_1 [columns_at XM1 {11 27 43 59 75}]
 tie XM1 gate G $lanes_1
 
 place XM2 $nfet $M2 viagr 100
-tie XM2 drain OUT1 $lanes_1 [columns_at XM2 {0 8 16 24 30}]
-tie XM2 source X $lanes_1 [columns_at XM2 {3 11 19 27}]
+tie XM2 drain OUT1 $lanes_1 [columns_at XM2 {0 8 16 24 32 40 48 56 62}]
+tie XM2 source X $lanes_1 [columns_at XM2 {3 11 19 27 35 43 51 59}]
 tie XM2 gate VCAS $lanes_1
 tie XM2 body VSS $lanes_1
 
 foreach {name model size drain gate source} [list \
-        XMKQ0 $nfet $MKQ VCASP VNREF VSS XMKQ1 $nfet $MKQ VCASP VNREF VSS \
-        XMKQ2 $nfet $MKQ VCASP VNREF VSS XMKQ3 $nfet $MKQ VCASP VNREF VSS \
-        XMN1 $nfet $MN D1 D1 VSS XMN2 $nfet $MN VBP D1 VSS XMT $nfet $MT TL VNREF VSS \
-        XMI1 $nlvt $MI O1 SEN TL XMI2 $nlvt $MI CTL REF TL] {
+        XMKQ $nfet $MKQ VCASP VNREF VSS XMD $nfet $MD VBP CTL SD XMT $nfet $MT TL VNREF VSS \
+        XMI1 $nlvt $MI O1 REF TL XMI2 $nlvt $MI CTL SEN TL] {
     place $name $model $size viagr 100
     tie $name drain $drain $lanes_1
     tie $name gate $gate $lanes_1
@@ -97,10 +93,10 @@ tie XMP2 source P1R $lanes_2
 tie XMP2 body P1R $lanes_2
 set right_end [expr {max($right_end, $cursor)}]
 
-# bleed source, mirror, servo drive and loads
+# bleed source, mirror and servo loads
 set tallest [dict get [mos_geometry $plvt 0 0 $MP1] ring_y]
 set row_y [expr {[dict get $lanes_2 P1R] + $tallest + 1.5}]
-set lanes_3 [channel [expr {$row_y + $tallest + 1.4}] {VDD P1 VBPF S1 P1R VBP SP VCASP D1 CTL SD O1}]
+set lanes_3 [channel [expr {$row_y + $tallest + 1.4}] {VDD P1 VBPF S1 P1R VBP SP VCASP CTL O1}]
 
 set cursor 0
 place XMB1 $plvt $MB1 viagr 100
@@ -110,7 +106,7 @@ tie XMB1 gate VBPF $lanes_3
 tie XMB1 body VDD $lanes_3
 
 foreach {name model size drain gate source body} [list \
-        XMP1 $plvt $MP1 P1R VBP SP VDD XMQ $plvt $MQ VCASP VCASP SP SP XMD $pfet $MD D1 CTL SD VDD \
+        XMP1 $plvt $MP1 P1R VBP SP VDD XMQ $plvt $MQ VCASP VCASP SP SP \
         XML1 $pfet $ML O1 O1 VDD VDD XML2 $pfet $ML CTL O1 VDD VDD] {
     place $name $model $size viagr 100
     tie $name drain $drain $lanes_3
@@ -130,8 +126,8 @@ set resistors [list XRL1 $wide $RL OUT1 VDD XRL2 $wide $RL OUT1 VDD XRF $wide $R
 for {set unit 1} {$unit <= 8} {incr unit} {
     lappend resistors XRSB$unit $wide $RSB S1 VDD
 }
-lappend resistors XRB $narrow $RB G VB XRSP $narrow $RSP SP VDD XRBF $narrow $RBF VBPF VBP \
-    XRDG $narrow $RDG SD VDD XRS1 $narrow $RS1 SEN OUT1 XRR1 $narrow $RR1 REF VDD \
+lappend resistors XRB $narrow $RB G VB XRSP $wide $RSP SP VDD XRBF $narrow $RBF VBPF VBP \
+    XRDG $narrow $RDG SD VSS XRS1 $narrow $RS1 SEN OUT1 XRR1 $narrow $RR1 REF VDD \
     XRS2 $narrow $RS2 VSS SEN XRR2 $narrow $RR2 VSS REF
 foreach {name model size top bottom} $resistors {
     set resistor [place_resistor $name $model $size viagr 100]
@@ -146,10 +142,15 @@ set right_end [expr {max($right_end, $cursor)}]
 set units {
     {CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G}
     {CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G}
-    {CIN RFIN G CIN RFIN G CF F G CF F G CF F G CF F G}
-    {CF F G CF F G CBF VDD VBPF CBF VDD VBPF CBF VDD VBPF CS SEN VSS}
-    {CCASP VDD VCASP CCASP VDD VCASP CC CTL VDD CC CTL VDD CC CTL VDD CC CTL VDD}
-    {CC CTL VDD CC CTL VDD CC CTL VDD CC CTL VDD CC CTL VDD CC CTL VDD}
+    {CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G}
+    {CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G}
+    {CIN RFIN G CIN RFIN G CIN RFIN G CIN RFIN G CF F G CF F G}
+    {CF F G CF F G CF F G CF F G CF F G CF F G}
+    {CF F G CF F G CF F G CF F G CBF VDD VBPF CS SEN VSS}
+    {CCASP VDD VCASP CCASP VDD VCASP CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
+    {CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
+    {CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
+    {CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
 }
 set mim_lanes {}
 set floor [expr {[dict get $lanes_4 REF] + 0.8}]
@@ -175,7 +176,7 @@ foreach row $units {
 # trunks
 set channels [list $lanes_1 $lanes_2 $lanes_3 $lanes_4 {*}$mim_lanes]
 set x [expr {$right_end + 1.0}]
-foreach net {VDD VSS RFIN OUT1 X G VCASP D1 VBP O1 SEN CTL REF P1 P1R VBPF S1 SP SD F} {
+foreach net {VDD VSS RFIN OUT1 X G VCASP VBP O1 SEN CTL REF P1 P1R VBPF S1 SP SD F} {
     trunk $net $x $channels
     set x [expr {$x + 0.8}]
 }

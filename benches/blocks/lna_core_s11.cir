@@ -1,10 +1,10 @@
 lna_core input match at 666 MHz
-* VB comes from a bench-side copy of MR under a copy of MRC fed 225 uA, a
-* fortieth of the nominal 9 mA in M1. VCAS comes from a copy of MC over RX
-* fed 36 uA, a fifth of the DAC sum that gives that current, and VNREF from
-* four units at 20 uA. OUT1 drives a bench-side copy of the follower, with
-* its sink, into the mixer load. S11 = 2 v(RFIN) / vs - 1 with a 50 ohm
-* source of EMF vs.
+* VB comes from a bench-side copy of two of MR's fingers under two of MRC's,
+* fed 225 uA, a fortieth of the nominal 9 mA in M1. VCAS comes from a copy of
+* MC over RX fed the DAC's fixed 20 uA, and VNREF from four units at 20 uA.
+* OUT1 drives a bench-side copy of the follower, with its sink, into the
+* mixer load.
+* S11 = 2 v(RFIN) / vs - 1 with a 50 ohm source of EMF vs.
 
 xcore VDD 0 RFIN OUT1 VB VCAS VNREF lna_core
 vdd VDD 0 {vdd}
@@ -14,9 +14,9 @@ rsource SOURCE RFIN 50
 ivb VDD VB 225u
 xmrc VB VCAS XR 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2
 xmr XR VB 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=16 nf=2
-icas VDD VCAS 36u
-xmc VCAS VCAS XT 0 sky130_fd_pr__nfet_01v8 L=0.6 W=1 nf=1
-xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=5
+icas VDD VCAS 20u
+xmc VCAS VCAS XT 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=96
 iref VDD VNREF 20u
 xref0 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 xref1 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
