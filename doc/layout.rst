@@ -187,7 +187,7 @@ Besides each 30 um MIM unit itself, the extraction reports about 85 fF between i
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with seven of its eight fingers, which LVS must report as a size mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
      - 53.9 (tt), 24.6 (slow), 55.6 (fast)
-     - 11790 um2, ``SIGNOFF PASS gm_replica: 5 passed; not applicable: lef, rebuilt, goals, faults``
+     - 11790 um2, ``SIGNOFF PASS gm_replica: 6 passed; not applicable: lef, rebuilt, goals``
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
