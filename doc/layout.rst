@@ -201,7 +201,7 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a 1/200 diode at 22.5 uA (about 5.1 mA in the sink at tt)
      - at least -1.2 dB
      - -1.146 (tt), -1.118 (slow), -1.166 (fast)
-     - signed off, 786 um2
+     - 786 um2, ``SIGNOFF PASS rf_buffer: 5 passed; not applicable: lef, rebuilt, goals, faults``
    * - ``signoff/bias_dac.toml``
      - dac_vb_current: a quarter of the current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, in a bench-side copy of two of MR's fingers under two of MRC's at VB and VCAS
      - 211 to 257 uA (234 uA within 10%)
@@ -213,7 +213,7 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - 53.9 (tt), 24.6 (slow), 55.6 (fast)
      - 11790 um2, ``SIGNOFF PASS gm_replica: 6 passed; not applicable: lef, rebuilt, goals``
    * - ``signoff/lna_core.toml``
-     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of MR under a copy of MRC fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
+     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of two of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
      - -14.18 (tt), -14.66 (slow), -13.20 (fast)
      - 112590 um2, ``SIGNOFF PASS lna_core: 5 passed; not applicable: lef, rebuilt, goals, faults``
