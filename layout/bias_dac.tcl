@@ -22,7 +22,7 @@ set MRC {W 80 L 0.15 nf 8}
 set MC {W 2 L 0.15 nf 1}
 set MBD {W 2.4 L 0.5 nf 1}
 set RIN {L 1}
-set RX {L 96}
+set RX {L 75}
 set MIM {W 30 L 30}
 set caps {CREF VNREF CVB VB CCAS VCAS CBUF1 VBUF CBUF2 VBUF}
 

@@ -11,14 +11,14 @@ set MB1 {W 1200 L 0.35 nf 150}
 set MB2 {W 1600 L 0.35 nf 200}
 set MP1 {W 30 L 0.35 nf 3}
 set MP2 {W 40 L 0.35 nf 4}
-set MQ {W 1.2 L 4 nf 1}
+set MQ {W 1 L 4 nf 1}
 set MD {W 40 L 0.5 nf 8}
 set ML {W 16 L 2 nf 4}
 set RL {L 2.4}
 set RF {L 5.0}
 set RSB {L 1.2}
 set RB {L 12}
-set RSP {L 11.1}
+set RSP {L 8.67}
 set RBF {L 4}
 set RDG {L 0.6}
 set RS1 {L 45}
@@ -123,7 +123,7 @@ set lanes_4 [channel [expr {$row_y + $tallest + 1.4}] {VDD VSS OUT1 F S1 G VB SP
 
 set cursor 0
 set resistors [list XRL1 $wide $RL OUT1 VDD XRL2 $wide $RL OUT1 VDD XRF $wide $RF F OUT1]
-for {set unit 1} {$unit <= 8} {incr unit} {
+for {set unit 1} {$unit <= 10} {incr unit} {
     lappend resistors XRSB$unit $wide $RSB S1 VDD
 }
 lappend resistors XRB $narrow $RB G VB XRSP $wide $RSP SP VDD XRBF $narrow $RBF VBPF VBP \
