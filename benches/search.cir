@@ -1,9 +1,9 @@
 siblna comparator decisions at the 64 codes, then the search from code 63
 .include corner.inc
 
-* every code is applied at a rising clock edge and held for two periods, so the
-* comparator decides twice on it and the second decision is read before the next code
-.param period=100e-9 hold={2*period} first=50e-9
+* every code is applied at a rising clock edge and held for one period, as in the search,
+* and the decision latched at its falling edge is read before the next code
+.param period=100e-9 hold={period} first=50e-9
 .param handover={first+64*hold+1e-9} release={first+63*hold-30e-9}
 
 * supply through its bond wire resistance, reference current from the bench
@@ -60,7 +60,7 @@ xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN 
 .save v(RST_N) v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CMP)
 .save v(xdut.xrep.VGA) v(xdut.xrep.VGB) v(xdut.VB)
 .control
-tran 0.2n 14.05u 0 1n
+tran 0.2n 7.85u 0 1n
 write search.raw
 .endc
 .end

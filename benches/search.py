@@ -4,7 +4,7 @@ from siblna_bench import emit, main, search_result
 from siblna_meas import search as sar
 from siblna_meas.spice import SpiceError
 
-# a held code lasts two clock periods, an edge's passing code well under a nanosecond
+# a held code lasts one clock period, an edge's passing code well under a nanosecond
 SHORTEST_HOLD = 50e-9
 GUARD = 2e-9
 

@@ -1,7 +1,7 @@
 * siblna analog top
 * CODE, CAL_EN and CAL_CLK enter through kit buffers, and CMP leaves through one, so the
-* logic sees real cell edges. The capacitors named cw* are estimated wire loads, and
-* cwpwell stands for the follower's p-well junction to the deep n-well at VDD.
+* logic sees real cell edges. The capacitors named cw* are estimated loads of the wires
+* between the cells; each drawn cell brings its own wiring from extraction.
 
 .subckt siblna VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP
 
@@ -27,7 +27,6 @@ xcmp VDD VSS CLK EN VRP VRN Q strongarm
 cwrfin RFIN VSS 40f
 cwout1 OUT1 VSS 25f
 cwrfout RFOUT VSS 30f
-cwpwell RFOUT VDD 80f
 cwvb VB VSS 60f
 cwvcas VCAS VSS 60f
 cwvnref VNREF VSS 60f

@@ -14,7 +14,10 @@ alogic [cmp_d rst_n_d clk_d]
 aout [done_d cal_en_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [DONE CAL_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] cal_out
 
-.model cal_in adc_bridge (in_low={vdd*0.5-0.01} in_high={vdd*0.5+0.01}
+* one threshold and no band: an analog time point between two thresholds makes the bridge
+* send X, and Verilog counts 0 to X and X to 1 as two rising edges, which skipped steps
+* of the search whenever a step landed on a clock edge
+.model cal_in adc_bridge (in_low={vdd*0.5} in_high={vdd*0.5}
 + rise_delay=20p fall_delay=20p)
 * siblna_cal.vvp (make cal) must be linked into the working directory. When it
 * is missing, Icarus only reports that it cannot open the file and the
