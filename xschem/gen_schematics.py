@@ -109,7 +109,7 @@ def lna_core():
     sheet.resistor("r1", "RBF", "VBP", "VBPF", 4, "1.2 kohm into 1.8 pF and the bleed gate, above the servo crossover")
     sheet.capacitor("CBF", "VDD", "VBPF", 30, 30, 1)
     sheet.mos("plvt", "MQ", "VCASP", "VCASP", "SP", "SP", 1, 4, 1,
-              "VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move")
+              "VCASP one low-Vt diode below SP, so MB1 keeps its margin as the bleed and corner move")
     sheet.mos("nfet", "MKQ", "VCASP", "VNREF", "VSS", "VSS", 2, 4, 1, "5 uA, small beside MP1's current in RSP")
     sheet.capacitor("CCASP", "VDD", "VCASP", 30, 30, 2)
 

@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 2080 -400 0 0 {name=l86 lab=VCASP}
 C {devices/lab_pin.sym} 2120 -430 0 0 {name=l87 lab=SP}
 C {devices/lab_pin.sym} 2120 -370 0 0 {name=l88 lab=VCASP}
 C {devices/lab_pin.sym} 2120 -400 0 0 {name=l89 lab=SP}
-T {VCASP one strong diode below SP, so MB1 keeps its margin as the bleed and corner move} 2160 -410 0 0 0.2 0.2 {}
+T {VCASP one low-Vt diode below SP, so MB1 keeps its margin as the bleed and corner move} 2160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -250 0 0 {name=MKQ L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
