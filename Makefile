@@ -61,3 +61,8 @@ layout-png: layout
 .PHONY: crossings
 crossings: all
 	signoff run crossings/siblna_crossings.toml
+
+# one bench at one corner while designing, e.g. make bench BENCH=gain_drift CORNER=slow
+.PHONY: bench
+bench: all
+	signoff sim signoff/siblna.toml $(BENCH) --corner $(or $(CORNER),tt) --samples 0

@@ -1,4 +1,5 @@
-from siblna_bench import emit, main, trim
+from siblna_bench import ROOT, emit, main, trim
+from siblna_meas.netlist import group_devices, instances
 from siblna_meas.noise import contributors, device_noise, noise_figure_db, printed_noise
 from siblna_meas.spice import SpiceError
 
@@ -18,10 +19,11 @@ def measure(corner):
     figure = noise_figure_db(densities["onoise_spectrum"], device_noise(densities)[SOURCE], gain)
     emit(code=code, nf_666_db=figure)
 
+    # an extracted cell has one device a finger, so devices that share their nets are summed
+    cells = instances(corner.netlist.read_text() + (ROOT / "spice/siblna.spice").read_text())
     excess = 10 ** (figure / 10) - 1
-    for device, share in contributors(densities, SOURCE):
-        name = device.removeprefix("xdut.")
-        print(f"contributor {name}: {share:.3f} of F - 1 ({share * excess:.3g})")
+    for device, share in contributors(densities, SOURCE, group=lambda noise: group_devices(noise, cells, "siblna")):
+        print(f"contributor {device}: {share:.3f} of F - 1 ({share * excess:.3g})")
 
 
 main(measure)

@@ -20,17 +20,17 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R2
      - At slow and code 63 the bleed needs more than 1.2 V of gate drive, which a plain OTA cannot give, so the load drop rises past 0.5 V.
      - medium
-     - The servo OTA drives a degenerated PMOS, an NMOS mirror and a 1:20 cascoded PMOS mirror into the bleed.
+     - The servo amplifier drives one degenerated NMOS into a 1:40 cascoded low-Vt PMOS mirror of the bleed (F4 below).
      - headroom (load_drop), servo (servo_phase_margin at codes 0 and 63)
    * - R3
      - A follower with its body on VSS loses 1.8 to 2.3 dB, so a K set from hand figures centres the gain 0.6 dB low.
      - high
-     - The follower sits in its own p-well over deep n-well with the body on the source, and the p-well junction is in the schematic. K was set by the replica load length with the simulated buffer in place.
+     - The follower sits in its own p-well over deep n-well with the body on the source, and the p-well junction comes from the extracted layout. K, set by the length of the threshold chains RK and RN, is centred on the simulated gain with the buffer in place.
      - gain at every corner, top (function_tt)
    * - R4
      - The core's gate node (about 150 pF effective) drags the shared VB after each code step, so a search started after the sweep's last code misses by 3 LSB.
      - high
-     - A transmission gate between VB and RB opens while CAL_EN is high. RB is 2.5 kohm, and every bench that measures after trim waits 2 us after DONE.
+     - The first cut opened a transmission gate between VB and RB while CAL_EN was high. That gate failed at slow (F1, F2 below), so the replica now has its own bias diode fed by a copy of the VB mirror, and VB no longer sees the search. RB (3 kohm) stays connected, and the top and power benches check that the core has settled.
      - search (started from code 63 with CAL_EN high), top
    * - R5
      - Truncation below K plus the 1 LSB search error gives up to 0.46 dB at the slow corner's low codes.
@@ -40,12 +40,12 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R6
      - The noise table undercounted RF and the buffer, so the typical noise figure was 3.6 to 4.5 dB.
      - medium
-     - The table was corrected. The first cut measures 5.36 dB at tt (nf bench, schematic, in the signoff run of the commit that added this table), mostly from the bleed and its mirror, and stays open.
-     - nf, nf_stretch (open)
+     - The table was corrected. The first cut measured 5.36 dB at tt; after F7 below the nf bench gives 3.51 dB at tt and 4.00 dB at fast.
+     - nf, nf_stretch
    * - R7
      - With a 0.4 dB mismatch sigma only 77% of 30-sample runs pass the 1.5 dB window.
      - medium
-     - Replica legs of 18.9 um2 (W 105 um, L 0.18 um), delta of 71 mV (replica operating point in a SPICE sweep of the same circuit at tt, before the schematics were drawn), loads four in parallel of RL's type and width.
+     - Replica legs of 28.8 um2 (W 160 um, L 0.18 um, a quarter of M1 in its own 8 um fingers), delta near 80 mV, loads the same pair of res_high_po_5p73 units as RL, the delta and threshold mirrors at W 8 L 8 um and the bias diodes at eight fingers. The 30 samples spread from 15.48 to 16.27 dB.
      - gain under 30 mismatch samples (gain_mismatch_min, gain_mismatch_max)
    * - R8
      - An unsynchronised reset release inside the removal window skips a step of the search.
@@ -60,8 +60,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - C1
      - The code is held after power-up at 27 C. Warming to 85 C lowers gm by about 1.1 dB (2.5 dB from -30 C), while every gain row trims at the temperature where it measures.
      - medium
-     - Not built yet. The receiver must pulse RST_N to recalibrate after a temperature change; the change allowed before a new calibration is to be set by a bench that trims at one temperature and measures at another with the gain held within 1 dB.
-     - gain_drift (open)
+     - The gain_drift bench trims at 27 C and measures at -30 and 85 C, and trims at each end and measures at the other. The gain moves by at most 0.015 dB/C at the held code, so 1 dB takes 67 C at the worst corner (fast). The README gives the recalibration rule.
+     - gain_drift (row of the project's own, at least 20 C)
    * - C2
      - In ngspice the 50 ohm source takes the circuit temperature, so a noise figure taken as total over source noise reads 0.6 dB low at 85 C.
      - medium
@@ -96,39 +96,39 @@ The first landed schematic was read again with short runs of its benches, and ei
      - The replica legs took VB through a transmission gate that also carried the delta chain's imbalance, and at slow the gate was nearly off, so the legs sat up to 146 mV low and every decision was 0.
      - high
      - The replica has its own bias diode (MRR, MRRC), fed by MPR, a copy of the core's VB mirror, through a switch matched by one in the VB path. The chain's push and pull currents both pass through the two delta resistors, and the push mirror is long enough to match the pull within 1%.
-     - search bench, ``leg_bias_error_mv`` with the row ``leg_bias`` (at most 1 mV): LEGBIAS
+     - search bench, ``leg_bias_error_mv`` with the row ``leg_bias`` (at most 1 mV): 0.26 mV at tt, 0.32 mV at slow, 0.45 mV at fast
    * - F2
      - The core's bias gate was a second transmission gate at VB, about 85 kohm at slow, so the top and power benches measured an unsettled core.
      - high
      - The gate is gone, because the replica no longer draws on VB. RB joins VB to M1's gate at all times. The top and power benches check that M1's gate and OUT1 move less than 1 mV across their windows and fail otherwise.
-     - top and power, ``g_drift_mv`` and ``out1_drift_mv``: SETTLE
+     - top and power, ``g_drift_mv`` and ``out1_drift_mv``: M1's gate within 0.011 mV and OUT1 within 0.037 mV across the top bench's window at every corner, power's within 0.002 mV at tt
    * - F3
      - VCASP came from two stacked PMOS diodes that collapse at 1.71 V and -30 C, and the buffer sink was biased from them (13:1 over corners).
      - high
      - The buffer bias comes from VNREF through an NMOS mirror and one PMOS diode. VCASP is made inside the core (F5).
-     - headroom, ``buffer_current_ma`` with the row ``buffer_current`` (within 20% of 5.46 mA): BUFFER
+     - headroom, ``buffer_current_ma`` with the row ``buffer_current`` (within 20% of 5.46 mA): 5.30 to 5.47 mA over the corners
    * - F4
      - The servo's input pair sat in triode at slow, so OUT1 stood up to 192 mV off its setpoint.
      - high
      - The servo senses 0.55 of OUT1 against 0.458 of VDD with a low-Vt pair, its devices are at L 2 um, and it drives the bleed mirror through one degenerated NMOS whose gate stays well inside the amplifier's range.
-     - headroom, ``servo_error_mv`` with the row ``servo_error`` (at most 20 mV): SERVO
+     - headroom, ``servo_error_mv`` with the row ``servo_error`` (at most 20 mV): 14.2 mV at slow, the worst corner
    * - F5
      - The bleed's top device left saturation at fast and at tt because VCASP was fixed while the bleed current moved.
      - medium
      - The bleed devices are low-Vt, MB2 is in its own n-well, and VCASP sits one low-Vt diode below SP, a copy of the bleed's source made by the mirror's degeneration, so MB1's margin follows the code and the corner.
-     - headroom, ``bleed_margin_mv`` and ``sat_margin_mv`` with the rows ``bleed_margin`` and ``cascode_margin`` (at least 50 mV): MARGINS
+     - headroom, ``bleed_margin_mv`` and ``sat_margin_mv`` with the rows ``bleed_margin`` and ``cascode_margin`` (at least 50 mV): bleed 158 mV at slow, M1 and M2 228 mV at fast, the worst corners
    * - F6
      - The replica saw neither the core's loss at node X nor the buffer, and the search left the fast corner 1.1 to 1.5 dB low.
      - high
-     - M2 is twice as wide (gm 43 mS against about 4 mS at X), X is held near 0.4 V, and Cin and CF are doubled, which took the input network's corner-dependent loss out of the band. K is centred on the simulated gain with the buffer in place. The remaining spread between corners is about 0.4 dB.
-     - gain bench, ``core_gain_db``, ``buffer_gain_db`` and the code; gain_min, gain_max, function: GAIN
+     - M2 is twice as wide (gm 43 mS against about 4 mS at X), X is held near 0.4 V, and Cin and CF are doubled, which took the input network's corner-dependent loss out of the band. K is centred on the simulated gain with the buffer in place. The gain after trim spreads 0.6 dB over the three corners on the extracted cells.
+     - gain bench, ``core_gain_db``, ``buffer_gain_db`` and the code; gain_min, gain_max, function: core gain 16.56, 16.65 and 16.23 dB and buffer -0.68, -0.65 and -0.71 dB at tt, slow and fast (codes 12, 5 and 24); gain after trim 15.46 to 16.04 dB over the three corners
    * - F7
      - F - 1 was 2.36 at tt, with M1 at 1.29 and the bleed, the follower's gate resistor and the VCASP devices adding most of the rest.
      - high
      - M1 is W 640 um at 9 mA, the bleed is degenerated by 14 ohm, the follower's gate resistor is gone (K stays above 3.8) and VCASP has no stacked diodes.
-     - nf bench with its five largest contributors; nf and nf_stretch: NOISE
+     - nf bench with its five largest contributors; nf and nf_stretch: 3.51 dB at tt (F - 1 of 1.24: M1 0.56, RF 0.18, the follower 0.08, its sink 0.06, RL 0.03 of it), 3.01 dB at slow, 4.00 dB at fast
    * - F8
      - The search bench's reference was the sign of VRP - VRN at DC, not the comparator's decision.
      - medium
      - The reference comes from the clocked comparator, one transient with the 64 codes held two periods each. Running it also showed the DAC's switched units kicking VNREF, which left the search 2 LSB off, so each bit's current is now steered to VDD when off, and the replica outputs carry small capacitors against the comparator's kickback.
-     - search bench, ``reference`` from CMP; search_error: SEARCH
+     - search bench, ``reference`` from CMP; search_error: search and reference agree (12, 5 and 24 at tt, slow and fast), error 0 LSB

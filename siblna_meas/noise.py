@@ -133,13 +133,20 @@ def device_noise(densities):
     return dict(devices)
 
 
-def contributors(densities, source, count=5):
+def contributors(densities, source, count=5, group=None):
     """The count largest devices other than source, each with its share of F - 1.
 
     F - 1 is in proportion to the output noise less the source's own share, so
-    the shares of all devices but the source add up to 1.
+    the shares of all devices but the source add up to 1. group, if given, maps
+    the device densities to summed groups (the fingers of one drawn device).
     """
     devices = device_noise(densities)
+    if group is not None:
+        if source not in devices:
+            raise ValueError(f"no noise printed for the source {source}")
+        grouped = group({name: value for name, value in devices.items() if name != source})
+        grouped[source] = devices[source]
+        devices = grouped
     if source not in devices:
         raise ValueError(f"no noise printed for the source {source}")
     added = densities["onoise_spectrum"] - devices.pop(source)

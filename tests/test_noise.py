@@ -130,6 +130,19 @@ def test_contributors_ranked_by_share_of_f_minus_1(order):
     assert [share for _, share in ranked] == pytest.approx([6 / 9.01, 3 / 9.01])
 
 
+
+def test_grouped_contributors_sum_before_ranking():
+    _, densities = printed_noise(printed(KIT_ROWS))
+
+    def pair(noise):
+        merged = {"rf and buffer": noise["xdut.xcore.xrf"] + noise["xdut.xbc0"]}
+        merged.update({name: value for name, value in noise.items() if name not in ("xdut.xcore.xrf", "xdut.xbc0")})
+        return merged
+
+    ranked = contributors(densities, "rsource", count=2, group=pair)
+    assert [device for device, _ in ranked] == ["xdut.xcore.xm1", "rf and buffer"]
+    assert [share for _, share in ranked] == pytest.approx([6 / 9.01, 3.01 / 9.01])
+
 def test_divider_shares_through_ngspice(tmp_path):
     shutil.copy(CASES / "divider_noise.cir", tmp_path)
     frequency, densities = printed_noise(spice.run("divider_noise.cir", tmp_path))

@@ -1,0 +1,52 @@
+import pytest
+
+from siblna_meas.netlist import device_label, group_devices, instances
+
+CELLS = """
+* two cells, one drawn with fingers
+.subckt core VDD VSS IN OUT
+X0 x g VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.18
+X1 VSS g x VSS sky130_fd_pr__nfet_01v8
++ w=8 l=0.18
+X2 OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.4
+X3 OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.4
+X4 f OUT VSS sky130_fd_pr__res_high_po_5p73 l=5
+.ends
+.subckt top VDD VSS IN OUT
+xcore VDD VSS IN OUT core
+.ends
+"""
+
+
+def test_fingers_and_units_share_a_label():
+    cells = instances(CELLS)
+    noise = {"xdut.xcore.x0": 1.0, "xdut.xcore.x1": 2.0, "xdut.xcore.x2": 0.25, "xdut.xcore.x3": 0.5,
+             "xdut.xcore.x4": 4.0}
+    groups = group_devices(noise, cells, "top")
+    assert groups == {
+        "xcore nfet_01v8 gate g channel vss to x": 3.0,
+        "xcore res_high_po_5p73 out to vdd": 0.75,
+        "xcore res_high_po_5p73 f to out": 4.0,
+    }
+
+
+def test_drain_and_source_in_either_order_match():
+    assert device_label("sky130_fd_pr__nfet_01v8", ["a", "g", "b", "vss"]) == \
+        device_label("sky130_fd_pr__nfet_01v8", ["b", "g", "a", "vss"])
+    assert device_label("sky130_fd_pr__nfet_01v8", ["a", "g", "b", "vss"]) != \
+        device_label("sky130_fd_pr__nfet_01v8", ["a", "h", "b", "vss"])
+
+
+def test_paths_outside_the_netlist_keep_their_names():
+    cells = instances(CELLS)
+    groups = group_devices({"rsource": 2.0, "xdut.xcore.x9": 1.0, "xdut.xcore.x0": 0.5}, cells, "top")
+    assert groups == {"rsource": 2.0, "xdut.xcore.x9": 1.0, "xcore nfet_01v8 gate g channel vss to x": 0.5}
+
+
+def test_unclosed_or_garbled_netlists_fail():
+    with pytest.raises(ValueError):
+        instances(".subckt a x y\nX0 x y sky130_fd_pr__res_high_po_5p73 l=1\n")
+    with pytest.raises(ValueError):
+        instances("+ w=1\n")
+    with pytest.raises(ValueError):
+        instances(".subckt a x\nX0\n.ends\n")

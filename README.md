@@ -44,29 +44,40 @@ The four blocks other than the comparator are drawn by Magic Tcl scripts in `lay
 
 ## Results
 
-All figures come from the schematic, from one `signoff run signoff/siblna.toml` of the commit that carries this table, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search.
+Every figure below comes from one `signoff run signoff/siblna.toml` of the commit that carries this table, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tone gain at 666 MHz from power-up (top) | 15 to 17 dB | 15.77 | 18.18 | 14.39 | met at tt, open at slow and fast |
-| gain after trim, lowest in band | at least 15 dB | 15.54 | 18.99 | 14.16 | open at fast |
-| gain after trim, highest in band | at most 17 dB | 15.92 | 19.41 | 14.56 | open at slow |
-| gain untrimmed at code 19, lowest to highest in band | (reported) | 15.54 to 15.92 | 16.77 to 17.13 | 13.20 to 13.56 | |
-| gain after trim, 30 mismatch samples at tt | 14.5 to 17.5 dB | 14.97 to 16.32 | | | met |
-| noise figure at 666 MHz | at most 4.5 dB | 5.36 | 3.74 | 6.14 | open |
-| S11, highest in band | at most -8 dB | | | -15.9 (worst) | met |
-| Rollett K, lowest 10 MHz to 10 GHz | above 1 | | 2.19 (worst) | | met |
-| Delta, highest 10 MHz to 10 GHz | below 1 | | | 0.55 (worst) | met |
-| servo phase margin, codes 0 and 63 | at least 45 deg | | | 47.0 (worst) | met |
-| search error against the exhaustive sweep | at most 1 LSB | 0 | 0 | 0 | met |
-| cycles from reset release to done | at most 20 | 11 | | | met |
-| cascode saturation margin, 64 codes | at least 0 mV | | 209 | | met |
-| load resistor drop, 64 codes | at most 0.5 V | | 0.473 (worst) | | met |
-| power after calibration | at most 45 mW | 25.3 | | | met |
+| tone gain at 666 MHz from power-up (top) | 15 to 17 dB | 15.82 | 15.92 | 15.49 | met |
+| code found by the search | (reported) | 12 | 5 | 24 | |
+| gain after trim, lowest to highest in band | 15 to 17 dB | 15.79 to 15.89 | 15.90 to 16.03 | 15.46 to 15.52 | met |
+| gain untrimmed at code 19, lowest to highest in band | (reported) | 16.74 to 16.84 | 18.13 to 18.26 | 14.93 to 14.99 | |
+| core gain and buffer gain at 666 MHz after trim | (reported) | 16.56 and -0.68 | 16.65 and -0.65 | 16.23 and -0.71 | |
+| gain after trim, 30 mismatch samples at tt | 14.5 to 17.5 dB | 15.48 to 16.27 | | | met |
+| noise figure at 666 MHz | at most 4.5 dB | 3.51 | 3.01 | 4.00 | met |
+| noise figure at 666 MHz, stretch | at most 3.5 dB at tt | 3.51 | | | missed by 0.01 dB (gates nothing) |
+| S11, highest in band | at most -8 dB | -14.6 | -14.9 | -13.3 | met |
+| Rollett K, lowest 10 MHz to 10 GHz | above 1 | 5.91 | 5.44 | 6.44 | met |
+| Delta, highest 10 MHz to 10 GHz | below 1 | 0.52 | 0.54 | 0.50 | met |
+| servo phase margin, codes 0 and 63 | at least 45 deg | 57.7 | 58.1 | 56.5 | met |
+| search error against the comparator's swept decisions | at most 1 LSB | 0 | 0 | 0 | met |
+| cycles from reset release to done | at most 20 | 11 | 11 | 11 | met |
+| M1 and M2 saturation margin, 64 codes | at least 0 mV at slow (50 mV own row) | 270 | 304 | 228 | met |
+| bleed pair saturation margin, 64 codes | at least 50 mV (own row) | 213 | 158 | 203 | met |
+| load resistor drop, 64 codes | at most 0.5 V | 0.304 | 0.293 | 0.314 | met |
+| servo static error, 64 codes | at most 20 mV (own row) | 10.1 | 14.2 | 6.1 | met |
+| buffer sink current | 4.37 to 6.55 mA (own row) | 5.40 | 5.47 | 5.30 | met |
+| replica legs' mid bias against VB, 64 codes | at most 1 mV (own row) | 0.26 | 0.32 | 0.45 | met |
+| temperature change for 1 dB of gain drift at a held code | at least 20 C (own row) | 75 | 79 | 67 | met |
+| power after calibration | at most 45 mW | 27.2 | | | met |
 
-rf_buffer, bias_dac, gm_replica and lna_core are drawn and signed off each on its own configuration, with one row on the block alone; the layout reference gives their rows and figures. The whole-circuit configuration still simulates their schematics.
+Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): zero DRC errors, an LVS match and one row on that block alone at the three corners, as listed in `doc/layout.rst`. The shortest bench of each block was also run once at four crossings of the specification's ranges, on the schematics; `doc/crossings.rst` records it.
 
-At slow the search moves the gain away from 16 dB rather than towards it, so the replica's sense of gm times R does not yet follow the core over corners. The model, the logic's own benches and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending` with the other open rows.
+The Verilog-A model, the logic's own benches and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending`.
+
+## Calibration and temperature
+
+After RST_N is released, siblna_cal synchronises the release over two clock edges, raises CAL_EN and searches the six bits one a clock cycle; DONE rises 11 CAL_CLK cycles (1.1 us at 10 MHz) after the release, and the core's bias has settled within a further 3.6 us. The code is then held until RST_N is pulsed again. With the code held, the gain falls by about 0.013 to 0.015 dB for each degree the die warms (gain_drift bench), so a change of 67 C moves it by 1 dB at the worst corner. Since the trimmed gain at that corner is 15.46 dB at its lowest, RST_N must be pulsed whenever the die temperature has moved by more than 30 C from the last calibration, which keeps the gain inside 15 to 17 dB at every corner.
 
 ## Use
 
@@ -80,4 +91,6 @@ Run the tests of the measurement code and the logic's co-simulation:
 
     make test
 
-`make signoff` runs every bench at every corner and the mismatch samples. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`, and the benches are in `benches/`. `make strongarm-check` sweeps the comparator's decision time, kickback and offset over corners and 20 mismatch seeds, outside CI.
+`make signoff` runs every bench at every corner and the mismatch samples, and `make bench BENCH=gain CORNER=slow` runs one bench at one corner. Each command bench's ngspice deck is a file in `benches/` (trim.cir, gain.cir, nf.cir and so on); its script copies the deck into the run folder and completes it with a generated corner.inc, which includes the corner's header and netlist, `spice/siblna.spice` and `spice/siblna_cal.spice` and sets parameters such as the trim code. The top and power benches measure 3.6 us after DONE and fail when M1's gate or OUT1 moves by 1 mV or more across their window. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`.
+
+`make layout` draws the four cells into `build/layout/`, `make layout-png` redraws the pictures in `doc/layout/`, and `make schematics` types out the four leaf schematics again. Outside CI, `make crossings` runs the shortest bench of each block at four crossings of the specification's ranges (recorded in `doc/crossings.rst`), and `make strongarm-check` sweeps the comparator's decision time, kickback and offset over corners and 20 mismatch seeds.
