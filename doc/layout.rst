@@ -94,7 +94,7 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
 bias_dac
 --------
 
-The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 96 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 22 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
+The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 75 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 17 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
 
 .. image:: layout/bias_dac.png
 
@@ -160,7 +160,7 @@ The cell has four device rows under the MIM block, each with its channel above i
 - the NMOS row, with M1 drawn by ``matched`` between two dummy fingers at each end, as the replica legs are, then M2 (64 fingers), MKQ, the servo drive MD, the tail MT and the low-Vt pair MI1 and MI2;
 - the bleed cascode MB2 (200 fingers of 8 um) in its own n-well, its guard ring tied to P1, and MP2 in its own n-well on P1R;
 - the bleed source MB1 (150 fingers) and MP1 with their wells on VDD, MQ in its own n-well on SP, and the servo loads ML1 and ML2;
-- every resistor, vertical, the two RL units side by side, RF, the eight RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2. RSP is a res_high_po_5p73 unit like RSB.
+- every resistor, vertical, the two RL units side by side, RF, the ten RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2. RSP is a res_high_po_5p73 unit like RSB.
 
 The 64 MIM units lie six to a row in eleven rows at a pitch of 33.2 um, which keeps each MIM 1.34 um from its neighbour's bottom plate (capm.11, met3.3d). CIN's 28 units take the first four rows and four units of the fifth, and CF's 12 the rest of that row, the sixth and four units of the seventh, which ends with CBF and CS. The eighth row starts with the two units of CCASP, and the 20 units of CC fill the rest. Every unit reaches its two nets in the channel under its row. Nineteen trunks on the right join the fifteen channels.
 
@@ -210,12 +210,12 @@ Each drawn cell has a configuration of kind analog with the specification's thre
    * - ``signoff/gm_replica.toml``
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
-     - 53.9 (tt), 24.6 (slow), 55.6 (fast)
+     - 54.9 (tt), 26.3 (slow), 38.8 (fast)
      - 11790 um2, ``SIGNOFF PASS gm_replica: 6 passed; not applicable: lef, rebuilt, goals``
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of two of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
-     - -14.18 (tt), -14.66 (slow), -13.20 (fast)
+     - -14.04 (tt), -14.56 (slow), -13.01 (fast)
      - 112590 um2, ``SIGNOFF PASS lna_core: 5 passed; not applicable: lef, rebuilt, goals, faults``
 
 The extraction is capacitance only, so the resistance of the routing does not enter these figures. The heavy currents (M1's source, the bleed through X, the RL and RSB units) run on 0.44 um risers and tracks and a single trunk, whose resistance and current density are not checked.

@@ -11,7 +11,7 @@ ven EN 0 {vdd}
 irep VDD IREP 450u
 icas VDD VCAS 20u
 xmc VCAS VCAS XT 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=96
+xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=75
 iref VDD VNREF 20u
 xref0 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 xref1 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1

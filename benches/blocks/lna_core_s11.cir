@@ -16,7 +16,7 @@ xmrc VB VCAS XR 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2
 xmr XR VB 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=16 nf=2
 icas VDD VCAS 20u
 xmc VCAS VCAS XT 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=96
+xrx XT 0 0 sky130_fd_pr__res_high_po_1p41 L=75
 iref VDD VNREF 20u
 xref0 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 xref1 VNREF VNREF 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
