@@ -134,6 +134,8 @@ The NMOS row holds the two legs, their cascodes MCA and MCB, the replica's own b
 
 The legs MLA and MLB are drawn by ``matched`` as D A D B D on one diffusion in one guard ring. D is a pair of dummy fingers, so every finger of either leg has a neighbour at the same pitch on both sides, and both legs see the same surroundings. The legs have M1's 8 um fingers, L 0.18 um and orientation. Each leg's outer columns are its sources, shared with the dummies, and its drains (XA, XB) are the ten inner odd columns. The dummies' gates and columns, the sources and the guard ring all go to VSS. LVS drops the dummies as shorted devices.
 
+The replica is a cell of its own, so placing its legs beside the core's M1 is a job for a drawn top level, which does not exist yet: the analog top is SPICE. Until then the legs match M1 in finger width, length, orientation and dummy fingers, but not in place.
+
 The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB2 RA2 so that both legs' loads share one centroid. The threshold chains (L 17.3 um) are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation. MRR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the DAC's MR, and MRRC copies MRC. The current sinks MKN, MDN and MTH, on whose ratio K rests, are single fingers of W 8 um and L 8 um in one orientation.
 
 .. list-table::
