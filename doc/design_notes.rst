@@ -76,3 +76,9 @@ Search skipped steps at one crossing
 
 Search bench too slow on the extracted cells
    Magic extracts every finger as its own device, so lna_core has about 630 instances against 44 in the schematic, and the search bench, which holds each of the 64 codes for two clock periods, ran past its 10 minute limit. The sweep now holds each code for one period, as the search itself does, and the benches that run long transients have 20 minutes.
+
+Noise printout broken by solver notes
+   On the new circuit the nf bench failed at tt with a garbled line: the operating point of the following .ac needed gmin stepping, and ngspice's note about it landed inside the noise printout. The deck now runs the operating point and the .ac before the noise analysis and prints last.
+
+Servo fault too slow to judge on the extracted core
+   The planted fault that swaps the servo's inputs turns the loop positive, and on the extracted core the headroom bench's 64 operating points then ran for more than 15 minutes at each corner without finishing. The circuit fault is now the bleed cascode bias diode MQ entered and drawn ten times too wide, a slipped decimal point, which the bleed margin row catches in about two minutes.

@@ -189,7 +189,7 @@ Besides each 30 um MIM unit itself, the extraction reports about 85 fF between i
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with seven of its eight fingers, which LVS must report as a size mismatch.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with seven of its eight fingers, which LVS must report as a size mismatch. The figures in the table come from ``signoff run signoff/CELL.toml`` of the commit that carries this table, simulated on each cell's extracted netlist (capacitance only), the same runs that CI makes.
 
 .. list-table::
    :header-rows: 1
