@@ -34,6 +34,11 @@ build/cal/siblna_cal.vvp: rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 	@mkdir -p build/cal
 	iverilog -g2012 -o build/cal/siblna_cal.vvp -s siblna_cal_cosim rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 
+# the logic's own testbenches in Icarus, the self-checking search and the reset test
+.PHONY: logic
+logic:
+	signoff sim signoff/siblna.toml logic --corner tt
+
 # comparator decision time, kickback and offset over corners and 20 mismatch seeds, about 8 minutes
 .PHONY: strongarm-check
 strongarm-check: build/xschem/strongarm.spice

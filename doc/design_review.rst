@@ -50,8 +50,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R8
      - An unsynchronised reset release inside the removal window skips a step of the search.
      - medium
-     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The release-offset bench and the flow's recovery and removal timing are not built yet.
-     - search_cycles; logic_bench and flow rows (open)
+     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The logic bench releases reset from 2 ns before to 2 ns after a clock edge and in the same instant on either side of it, and DONE comes 11 or 12 edges after the release with every step of the search taken. The flow's recovery and removal timing is not built yet.
+     - logic_bench, search_cycles; flow rows (open)
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium

@@ -73,11 +73,40 @@ Every figure below comes from one `signoff run signoff/siblna.toml` of the commi
 
 Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): zero DRC errors, an LVS match and one row on that block alone at the three corners, as listed in `doc/layout.rst`. The shortest bench of each block was also run once at four crossings of the specification's ranges, on the schematics; `doc/crossings.rst` records it.
 
-The Verilog-A model, the logic's own benches and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending`.
+The Verilog-A model and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending`. The logic's own rows are measured by a separate bench, described below.
 
 ## Calibration and temperature
 
 After RST_N is released, siblna_cal synchronises the release over two clock edges, raises CAL_EN and decides the six bits, one each clock cycle. DONE rises 11 CAL_CLK cycles (1.1 us at 10 MHz) after the release, and the top and power benches find the core settled 3.6 us later. The code is then held until RST_N is pulsed again. With the code held, the gain falls by about 0.013 to 0.015 dB for each degree the die warms (gain_drift bench), so a change of 67 C moves it by 1 dB at the worst corner. Since the trimmed gain at that corner is 15.46 dB at its lowest, RST_N must be pulsed whenever the die temperature has moved by more than 30 C from the last calibration, which keeps the gain inside 15 to 17 dB at every corner.
+
+## Calibration logic benches
+
+The `logic` bench (`benches/logic.py`) compiles the two testbenches in `benches/logic/` with Icarus (`iverilog -g2012`) in its run folder and runs them once, because no process corner, supply or temperature bears on them. It fails when a compile or a run fails or a figure is missing.
+
+`siblna_cal_tb.sv` drives siblna_cal from a 10 MHz CAL_CLK and a behavioural replica and comparator. The comparator's trip point lies half way between a threshold code and the next code, so the largest code with a decision of 0 is the threshold, as in the search bench's reference. The comparator decides at each falling edge of CAL_CLK, and its decision is random while CAL_EN is low and for the first two cycles after CAL_EN rises. Each search is replayed decision by decision on a model of the SAR, so every trial code, the two settling cycles and DONE are checked at each edge. The result must lie within 1 LSB of the threshold, DONE must rise 11 edges after the release (12 when the release falls in the same instant as an edge and that edge misses it) and never later than 20, and the code must hold for four cycles afterwards whatever the comparator does.
+
+| Case | Searches |
+|---|---|
+| thresholds 0 to 63, and every decision 1 | 65 |
+| random decisions at the two codes beside the trip point (fixed seed), thresholds 0 to 63 four times | 256 |
+| release 2, 0.5, 0.1 and 0.001 ns before and after an edge, thresholds 0, 21, 42 and 63 | 32 |
+| release in the same instant as an edge, taken by that edge or by the next | 8 |
+| reset asserted with each of edges 1 to 12 after a release, or 20 ns after it as a 5 ns pulse, then a full search | 24 |
+
+Zero-delay RTL shows no metastability. A release inside the first synchroniser flop's recovery and removal window is taken either at that edge or at the next one, and the release cases show that either outcome costs at most one cycle and skips no step of the search. The window itself is a matter of timing, for the OpenROAD flow.
+
+`siblna_cal_reset_tb.sv` starts three copies of siblna_cal with every flop unknown and the reset high, low from time zero or unknown, and later asserts reset in each during a search, in the same instant as a clock edge and after DONE. The comparator input is unknown whenever CAL_EN is low. From the first clock edge after reset asserts, every output bit is sampled 1 ps after each clock edge and after each output change, and every x or z is counted.
+
+| Figure | Meaning | make logic |
+|---|---|---|
+| failures | failed checks of the search testbench (row logic_bench, at most 0) | 0 |
+| searches, checks | searches run and checks made | 385, 10483 |
+| worst_error_lsb | largest distance of a result from its threshold | 1 |
+| worst_cycles | latest DONE, in edges from the release | 12 |
+| reset_unknowns | unknown output bits in the reset test (row logic_reset, at most 0) | 0 |
+| reset_samples | samples taken by the reset test | 424 |
+
+These values come from `make logic` (`signoff sim signoff/siblna.toml logic --corner tt`), not from a whole signoff run. The planted fault `tests/faults/reset_sync_bypassed.patch` takes the sequencer's reset straight from RST_N, so DONE rises two edges early and the logic_bench row counts 435 failed checks.
 
 ## Use
 
@@ -91,6 +120,6 @@ Run the tests of the measurement code and the logic's co-simulation:
 
     make test
 
-`make signoff` runs every bench at every corner and the mismatch samples, and `make bench BENCH=gain CORNER=slow` runs one bench at one corner. Each command bench's ngspice deck is a file in `benches/` (trim.cir, gain.cir, nf.cir and so on); its script copies the deck into the run folder and completes it with a generated corner.inc, which includes the corner's header and netlist, `spice/siblna.spice` and `spice/siblna_cal.spice` and sets parameters such as the trim code. The top and power benches measure 3.6 us after DONE and fail when M1's gate or OUT1 moves by 1 mV or more across their window. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`.
+`make logic` runs the logic's two testbenches. `make signoff` runs every bench at every corner and the mismatch samples, and `make bench BENCH=gain CORNER=slow` runs one bench at one corner. Each command bench's ngspice deck is a file in `benches/` (trim.cir, gain.cir, nf.cir and so on); its script copies the deck into the run folder and completes it with a generated corner.inc, which includes the corner's header and netlist, `spice/siblna.spice` and `spice/siblna_cal.spice` and sets parameters such as the trim code. The top and power benches measure 3.6 us after DONE and fail when M1's gate or OUT1 moves by 1 mV or more across their window. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`.
 
 `make layout` draws the four cells into `build/layout/`, `make layout-png` redraws the pictures in `doc/layout/`, and `make schematics` types out the four leaf schematics again. Outside CI, `make crossings` runs the shortest bench of each block at four crossings of the specification's ranges (recorded in `doc/crossings.rst`), and `make strongarm-check` sweeps the comparator's decision time, kickback and offset over corners and 20 mismatch seeds.
