@@ -57,6 +57,11 @@ build/layout/bias_dac.gds: layout/dac_array.tcl
 layout-png: layout
 	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)
 
+# the logic through the stock OpenROAD flow on sky130hd, into build/flow/
+.PHONY: flow
+flow:
+	flow/run_flow.sh
+
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
 crossings: all

@@ -50,8 +50,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R8
      - An unsynchronised reset release inside the removal window skips a step of the search.
      - medium
-     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The release-offset bench and the flow's recovery and removal timing are not built yet.
-     - search_cycles; logic_bench and flow rows (open)
+     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The flow's constraints give rst_n input delays on CAL_CLK, so recovery and removal are timed at the synchroniser's flops (removal slack from rst_n 0.21 ns at fast). The release-offset bench is not built yet.
+     - search_cycles; flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast (flow bench); logic_bench (open)
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium

@@ -1,0 +1,8 @@
+# port budgets follow the built tree
+set ::clock_tree_built 1
+read_sdc $::env(SIBLNA_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -73,11 +73,34 @@ Every figure below comes from one `signoff run signoff/siblna.toml` of the commi
 
 Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): zero DRC errors, an LVS match and one row on that block alone at the three corners, as listed in `doc/layout.rst`. The shortest bench of each block was also run once at four crossings of the specification's ranges, on the schematics; `doc/crossings.rst` records it.
 
-The Verilog-A model, the logic's own benches and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending`.
+The Verilog-A model and the logic's own benches are not built yet, and their rows stand in `signoff/pending`. The logic's flow rows are described under Logic implementation below.
 
 ## Calibration and temperature
 
 After RST_N is released, siblna_cal synchronises the release over two clock edges, raises CAL_EN and decides the six bits, one each clock cycle. DONE rises 11 CAL_CLK cycles (1.1 us at 10 MHz) after the release, and the top and power benches find the core settled 3.6 us later. The code is then held until RST_N is pulsed again. With the code held, the gain falls by about 0.013 to 0.015 dB for each degree the die warms (gain_drift bench), so a change of 67 C moves it by 1 dB at the worst corner. Since the trimmed gain at that corner is 15.46 dB at its lowest, RST_N must be pulsed whenever the die temperature has moved by more than 30 C from the last calibration, which keeps the gain inside 15 to 17 dB at every corner.
+
+## Logic implementation
+
+siblna_cal is placed and routed on sky130hd by the stock OpenROAD flow (`make flow`, which runs `flow/run_flow.sh` into `build/flow/`). Its design configuration and constraints are in `flow/siblna_cal/`. The core is about 60 um square. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a hold margin of 0.1 ns, and reads the constraints again after clock tree synthesis, so that port delays count from the mean clock arrival at the registers. The flow's own `make lvs` fails as installed and is not run.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | CAL_CLK, 100 ns period | |
+| cmp | input, 0 to 20 ns after the falling edge | the comparator decides while CAL_CLK is low, and its SR latch holds the decision through the rising edge |
+| rst_n | input, 0 to 20 ns after the rising edge | asynchronous, bounded so that recovery and removal are timed at the synchroniser's flops |
+| code[5:0], cal_en, done | output, valid 10 ns after the rising edge | the DAC and the replica need 40 ns to settle before the comparator evaluates |
+
+Every path carries a 5% derate (0.95 early, 1.05 late), and the clock 0.2 ns of setup and 0.05 ns of hold uncertainty. The flow bench (`benches/flow.py`) runs the flow, takes the detailed router's violations from its final DRC report, and times the routed database in OpenSTA one corner at a time, with parasitics extracted by OpenRCX using the PDK's maximum RC rules at slow and its minimum RC rules at fast. The figures below are from `signoff sim signoff/siblna.toml flow` on the commit that carries them.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| violations after detailed routing | 0 | 0 | |
+| worst setup slack | at least 0 ns | 8.116 | 9.279 |
+| worst hold slack | at least 0 ns | 0.280 | 0.110 |
+| recovery slack from rst_n | (reported) | 78.705 | 79.382 |
+| removal slack from rst_n | (reported) | 0.567 | 0.210 |
+
+The worst setup path at both corners runs from code[1]'s register to its port. The worst hold path is a removal check, from the second synchroniser flop to trial[0]. The routed block has 88 cells, 20 of them flip-flops, in a core of 3416 um2, and the flow takes about 75 s on two cores.
 
 ## Use
 
