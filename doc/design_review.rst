@@ -50,8 +50,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R8
      - An unsynchronised reset release inside the removal window skips a step of the search.
      - medium
-     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The logic bench releases reset from 2 ns before to 2 ns after a clock edge and in the same instant on either side of it, and DONE comes 11 or 12 edges after the release with every step of the search taken. The flow's recovery and removal timing is not built yet.
-     - logic_bench, search_cycles; flow rows (open)
+     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The logic bench releases reset from 2 ns before to 2 ns after a clock edge and in the same instant on either side of it, and DONE comes 11 or 12 edges after the release with every step of the search taken. The flow's constraints give rst_n input delays on CAL_CLK, so recovery and removal are timed at the synchroniser's flops (removal slack from rst_n 0.21 ns at fast).
+     - logic_bench, search_cycles; flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium

@@ -73,7 +73,7 @@ Every figure below comes from one `signoff run signoff/siblna.toml` of the commi
 
 Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): zero DRC errors, an LVS match and one row on that block alone at the three corners, as listed in `doc/layout.rst`. The shortest bench of each block was also run once at four crossings of the specification's ranges, on the schematics; `doc/crossings.rst` records it.
 
-The Verilog-A model and the OpenROAD flow are not built yet, and their rows stand in `signoff/pending`. The logic's own rows are measured by a separate bench, described below.
+The Verilog-A model is not built yet, and its rows stand in `signoff/pending`. The logic's own rows are measured by separate benches, described below.
 
 ## Calibration and temperature
 
@@ -107,6 +107,29 @@ Zero-delay RTL shows no metastability. A release inside the first synchroniser f
 | reset_samples | samples taken by the reset test | 424 |
 
 These values come from `make logic` (`signoff sim signoff/siblna.toml logic --corner tt`), not from a whole signoff run. The planted fault `tests/faults/reset_sync_bypassed.patch` takes the sequencer's reset straight from RST_N, so DONE rises two edges early and the logic_bench row counts 435 failed checks.
+
+## Logic implementation
+
+siblna_cal is placed and routed on sky130hd by the stock OpenROAD flow (`make flow`, which runs `flow/run_flow.sh` into `build/flow/`). Its design configuration and constraints are in `flow/siblna_cal/`. The core is about 60 um square. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a hold margin of 0.1 ns, and reads the constraints again after clock tree synthesis, so that port delays count from the mean clock arrival at the registers. The flow's own `make lvs` fails as installed and is not run.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | CAL_CLK, 100 ns period | |
+| cmp | input, 0 to 20 ns after the falling edge | the comparator decides while CAL_CLK is low, and its SR latch holds the decision through the rising edge |
+| rst_n | input, 0 to 20 ns after the rising edge | asynchronous, bounded so that recovery and removal are timed at the synchroniser's flops |
+| code[5:0], cal_en, done | output, valid 10 ns after the rising edge | the DAC and the replica need 40 ns to settle before the comparator evaluates |
+
+Every path carries a 5% derate (0.95 early, 1.05 late), and the clock 0.2 ns of setup and 0.05 ns of hold uncertainty. The flow bench (`benches/flow.py`) runs the flow, takes the detailed router's violations from its final DRC report, and times the routed database in OpenSTA one corner at a time, with parasitics extracted by OpenRCX using the PDK's maximum RC rules at slow and its minimum RC rules at fast. The figures below are from `signoff sim signoff/siblna.toml flow` on the commit that carries them.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| violations after detailed routing | 0 | 0 | |
+| worst setup slack | at least 0 ns | 8.116 | 9.279 |
+| worst hold slack | at least 0 ns | 0.280 | 0.110 |
+| recovery slack from rst_n | (reported) | 78.705 | 79.382 |
+| removal slack from rst_n | (reported) | 0.567 | 0.210 |
+
+The worst setup path at both corners runs from code[1]'s register to its port. The worst hold path is a removal check, from the second synchroniser flop to trial[0]. The routed block has 88 cells, 20 of them flip-flops, in a core of 3416 um2, and the flow takes about 75 s on two cores.
 
 ## Use
 
