@@ -66,3 +66,8 @@ crossings: all
 .PHONY: bench
 bench: all
 	signoff sim signoff/siblna.toml $(BENCH) --corner $(or $(CORNER),tt) --samples 0
+
+# plots, results table and Touchstone files from a finished signoff run, which it does not start
+.PHONY: datasheet
+datasheet:
+	python3 doc/datasheet.py $(or $(RUN),build/signoff/siblna)

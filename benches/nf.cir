@@ -42,5 +42,11 @@ write nf_ac.raw v(source) v(RFOUT)
 noise v(RFOUT) vsource lin 1 666meg 666meg 1
 setplot noise1
 print all
+
+* band sweep after the printout; a noise analysis of one point makes no integrated plot,
+* so this sweep's spectrum is noise2 (and its integral noise3)
+noise v(RFOUT) vsource lin 15 470meg 862meg 1
+setplot noise2
+write nf_band.raw onoise_spectrum inoise_spectrum onoise_rsource
 .endc
 .end

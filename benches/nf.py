@@ -1,6 +1,6 @@
 from siblna_bench import ROOT, emit, main, trim
 from siblna_meas.netlist import group_devices, instances
-from siblna_meas.noise import contributors, device_noise, noise_figure_db, printed_noise
+from siblna_meas.noise import at, band_noise_figure_db, contributors, device_noise, noise_figure_db, printed_noise
 from siblna_meas.spice import SpiceError
 
 FREQUENCY = 666e6
@@ -18,6 +18,13 @@ def measure(corner):
     gain = abs(ac["v(rfout)"][0] / ac["v(source)"][0])
     figure = noise_figure_db(densities["onoise_spectrum"], device_noise(densities)[SOURCE], gain)
     emit(code=code, nf_666_db=figure)
+
+    # band sweep, which must agree with the single point at 666 MHz
+    frequency, band = band_noise_figure_db(corner.raw("nf_band.raw"), SOURCE)
+    band_666 = at(frequency, band, FREQUENCY)
+    if abs(band_666 - figure) > 0.01:
+        raise SpiceError(f"the band sweep gives {band_666:.3f} dB at 666 MHz against {figure:.3f} dB")
+    emit(nf_band_max_db=band.max())
 
     # an extracted cell has one device a finger, so devices that share their nets are summed
     cells = instances(corner.netlist.read_text() + (ROOT / "spice/siblna.spice").read_text())

@@ -33,6 +33,25 @@ def noise_figure_db(out_noise_total_v2_per_hz, out_noise_source_v2_per_hz, gain_
     return float(figure) if figure.ndim == 0 else figure
 
 
+def band_noise_figure_db(vectors, source):
+    """Frequencies and noise figures in dB of a swept noise plot (V^2/Hz, `set sqrnoise`).
+
+    vectors must hold frequency, onoise_spectrum, inoise_spectrum and
+    onoise_SOURCE, the source resistor's share. The gain from the source EMF
+    is taken from the output over the input-referred noise at each point.
+    """
+    names = ["frequency", "onoise_spectrum", "inoise_spectrum", f"onoise_{source}"]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise ValueError("noise vectors missing: " + ", ".join(missing))
+    frequency, total, referred, share = arrays = [np.real(np.asarray(vectors[name])).astype(float) for name in names]
+    if frequency.ndim != 1 or frequency.size == 0 or any(array.shape != frequency.shape for array in arrays):
+        raise ValueError("noise vectors must be non-empty and of equal length")
+    if np.any(referred <= 0) or np.any(total <= 0):
+        raise ValueError("noise densities must be positive at every point")
+    return frequency, noise_figure_db(total, share, np.sqrt(total / referred))
+
+
 def at(frequency_vector, values, f):
     """Value at frequency f, interpolated linearly between the nearest points."""
     frequency = np.real(np.asarray(frequency_vector))

@@ -7,8 +7,8 @@ import pytest
 from scipy.constants import k as BOLTZMANN
 
 from siblna_meas import spice
-from siblna_meas.noise import (at, contributors, device_noise, device_of, element_totals, noise_figure_db,
-                               printed_noise)
+from siblna_meas.noise import (at, band_noise_figure_db, contributors, device_noise, device_of, element_totals,
+                               noise_figure_db, printed_noise)
 
 CASES = Path(__file__).parent / "cases"
 RS = 50.0
@@ -85,6 +85,46 @@ def test_noise_figure_from_ngspice_at_85_c(tmp_path):
 
     expected = 10 * math.log10(1 + 358.15 * 1000 / (GAIN**2 * 290 * RS))
     assert noise_figure_db(total, share, gain) == pytest.approx(expected, abs=1e-4)
+
+
+def band_vectors(added_over_source, kelvin=290.0):
+    frequency = np.array([470e6, 666e6, 862e6])
+    share = np.full(3, source_share(kelvin))
+    total = share + np.asarray(added_over_source) * source_share(290.0)
+    return {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / GAIN**2,
+            "onoise_rsource": share}
+
+
+def test_band_noise_figure_point_by_point():
+    frequency, figure = band_noise_figure_db(band_vectors([0.0, 1.0, 3.0]), "rsource")
+    assert frequency == pytest.approx([470e6, 666e6, 862e6])
+    assert figure == pytest.approx([0.0, 10 * math.log10(2), 10 * math.log10(4)])
+
+    # a hot source leaves the 290 K figure unchanged
+    _, hot = band_noise_figure_db(band_vectors([3.0, 1.0, 0.0], kelvin=358.15), "rsource")
+    assert hot == pytest.approx([10 * math.log10(4), 10 * math.log10(2), 0.0])
+
+
+def test_band_noise_figure_refuses_bad_vectors():
+    vectors = band_vectors([1.0, 1.0, 1.0])
+    with pytest.raises(ValueError, match="onoise_rsource"):
+        band_noise_figure_db({name: value for name, value in vectors.items() if name != "onoise_rsource"},
+                             "rsource")
+    with pytest.raises(ValueError, match="equal length"):
+        band_noise_figure_db(dict(vectors, inoise_spectrum=vectors["inoise_spectrum"][:2]), "rsource")
+    with pytest.raises(ValueError, match="positive"):
+        band_noise_figure_db(dict(vectors, inoise_spectrum=np.zeros(3)), "rsource")
+
+
+def test_band_noise_figure_from_ngspice_at_85_c(tmp_path):
+    shutil.copy(CASES / "amp85_noise.cir", tmp_path)
+    spice.run("amp85_noise.cir", tmp_path)
+    noise, _ = spice.read_raw(tmp_path / "amp85_noise.raw")
+
+    frequency, figure = band_noise_figure_db(noise, "rs")
+    expected = 10 * math.log10(1 + 358.15 * 1000 / (GAIN**2 * 290 * RS))
+    assert frequency == pytest.approx([470e6, 666e6, 862e6])
+    assert figure == pytest.approx(np.full(3, expected), abs=1e-4)
 
 
 # contributions printed by `print all`
