@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test signoff main schematics
-all: netlists cal layout
+all: netlists cal model layout
 
 test: all
 	python3 -m pytest -q
@@ -27,6 +27,13 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(CURDIR)/build/xschem $<
 	@test -s $@
 
+.PHONY: model
+model: build/model/siblna.osdi
+
+build/model/siblna.osdi: model/siblna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 .PHONY: cal
 cal: build/cal/siblna_cal.vvp
 
@@ -38,6 +45,11 @@ build/cal/siblna_cal.vvp: rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 .PHONY: logic
 logic:
 	signoff sim signoff/siblna.toml logic --corner tt
+
+# transistor two-tone and 1 dB compression at the trimmed code against the model, on the schematics
+.PHONY: linearity-check
+linearity-check: all
+	signoff run linearity/siblna_linearity.toml
 
 # comparator decision time, kickback and offset over corners and 20 mismatch seeds, about 8 minutes
 .PHONY: strongarm-check

@@ -82,3 +82,15 @@ Noise printout broken by solver notes
 
 Servo fault too slow to judge on the extracted core
    The planted fault that swaps the servo's inputs turns the loop positive, and on the extracted core the headroom bench's 64 operating points then ran for more than 15 minutes at each corner without finishing. The circuit fault is now the bleed cascode bias diode MQ entered and drawn ten times too wide, a slipped decimal point, which the bleed margin row catches in about two minutes.
+
+
+The notes below were met while building the Verilog-A model. Their figures come from ``signoff sim`` runs of the model bench and from transistor two-tone decks at tt, made while each failure stood and not kept.
+
+Open-loop sweep followed by the servo
+   A first DC sweep of M1's gate held the bleed gate VBPF. The servo's output VBP still moved VCASP through the bleed's replica, so the bleed current followed OUT1 and the open-loop output resistance at OUT1 read 37 ohm instead of 103 ohm. The bench now holds VBP, which fixes both.
+
+Follower feedthrough made the model's gain high
+   A follower with a gate-to-source feedthrough capacitor matched the buffer's complex gain at 666 MHz exactly, but the feedthrough, with RFOUT lagging OUT1, put a negative conductance on OUT1, and the model's gain read 0.51 dB above the transistors'. The follower now has an output capacitance only, fitted to its loss at 666 MHz, and the gain agrees within 0.23 dB.
+
+Model IIP3 2.4 dB above the transistors
+   With M1's polynomial taken straight to OUT1 and the cascode as a linear pole, the model gave -0.93 dBm on the schematic at tt against the transistors' -3.37 dBm. The transistors' OUT1 carried 50% more of the 1.33 GHz product than the model's, and less of the 10 MHz one, so the missing term grew with frequency. M2 carries only the load resistors' 2.9 mA, which two tones at -35 dBm modulate by about a third, and node X's capacitance takes a share of M1's current that depends on M2's transconductance at RF, which no DC sweep shows. M2 is now a nonlinear transconductor from node X, fitted from the same sweep, with X's capacitance from the phase of the core's transconductance. The model then read 1.0 dB high at tt.

@@ -55,8 +55,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium
-     - Not built yet. The model must take its cubic term and output conductance from an open-loop DC sweep of the whole core with RL and the bleed in place.
-     - model_gain_agreement, iip3 (open)
+     - The model bench sweeps M1's gate with the servo's output held, so the core is open-loop with RL, M2 and the bleed in place, and takes the core's polynomial, M2's polynomial and OUT1's conductance from that sweep and a current sweep into OUT1. OUT1's capacitance comes from .ac of the core at 666 MHz. The model reads within 0.23 dB of the transistors' gain, and ``make linearity-check`` puts its IIP3 0.9 to 1.2 dB above the transistors' (``doc/model.md``).
+     - model_gain_agreement, iip3
    * - C1
      - The code is held after power-up at 27 C. Warming to 85 C lowers gm by about 1.1 dB (2.5 dB from -30 C), while every gain row trims at the temperature where it measures.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - C3
      - Buffer distortion at -12 dBm input is invisible to a model whose cubic term ends at OUT1.
      - medium
-     - Not built yet. The model's DC sweep must run from M1's gate through the transistor buffer to RFOUT with the 1 kohm mixer load connected, and its cubic term must come from that sweep.
-     - iip3 (open)
+     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. On the transistors the buffer adds about 0.7 dB to the IM3 products at OUT1.
+     - iip3
    * - C4
      - A replica bleed copied from the core follows the held code, not the trial code, so CMP reads 0 and the slow corner lands about 1 dB high.
      - high

@@ -132,6 +132,10 @@ The plots are drawn by `make datasheet` from the same run as the table. The nois
 
 `make datasheet` also writes the S-parameters of the trimmed circuit at each corner as Touchstone files, `build/datasheet/siblna_tt.s2p`, `siblna_slow.s2p` and `siblna_fast.s2p`. Port 1 is RFIN and port 2 is RFOUT, both at 50 ohm, from 10 MHz to 10 GHz at 40 points a decade, in real and imaginary parts. The mixer load is not connected, so the files hold the bare two-port and the load can be added in the tuner's own simulation. Each file's comment line gives its corner and code.
 
+## Behavioural model
+
+`model/siblna.va` models the calibrated LNA between RFIN and RFOUT for receiver simulations: the input network, the gain and its response near the band, the noise and the distortion to third order. OpenVAF compiles it into `build/model/siblna.osdi`. Its pins carry signals about the operating point, so it needs the 50 ohm source and the mixer load that it was fitted with, and it does not model the calibration or the DC bias. Its defaults are the tt corner's parameters, and the model bench prints a set for each corner. The IIP3 rows of the table come from this model, and `doc/model.md` gives its equations, where each parameter is measured, and its IIP3 against a transistor two-tone at each corner.
+
 ## Layout
 
 The four drawn cells are shown below, from the layout reference. There is no drawn top level yet, since the analog top is SPICE, so the pin placement and the total area are not final.

@@ -1,0 +1,65 @@
+# Behavioural model
+
+`model/siblna.va` is a Verilog-A model of siblna after calibration, for receiver simulations that cannot carry the transistors. It covers the input match, the gain from RFIN to RFOUT with its frequency response near the band, the noise and the distortion of the core and the buffer. It does not model the calibration, the DC bias or the supply: both pins carry signals about the operating point and sit at 0 V, and RFOUT must see the 1 pF and 1 kohm mixer load that it was fitted with. OpenVAF compiles it during `make` into `build/model/siblna.osdi`, which ngspice loads with `pre_osdi`.
+
+    .model lna siblna gm1=92.8m ...
+    nlna RFIN RFOUT lna
+
+The defaults in the file are the fitted parameters of the tt corner at its trimmed code (12), from the model bench of the run named under Results. Each corner has its own parameter set, which the model bench prints and writes into `model.inc` of its run folder.
+
+## Equations
+
+The model has four inner nodes: the gate G, the feedback node F, the cascode node X and OUT1. Every voltage below is a deviation from the operating point.
+
+| Branch | Equation |
+|---|---|
+| RFIN pad | i = cpad dV(RFIN)/dt |
+| Cin, RFIN to G | i = cin dV(RFIN, G)/dt |
+| gate, G to ground | i = gg V(G) + cg dV(G)/dt |
+| feedback, G to F to OUT1 | CF and RF in series, i = cf dV(G, F)/dt = V(F, OUT1)/rf |
+| M1, X to ground | i = gm1 V(G) + gm2 V(G)^2 + gm3 V(G)^3 |
+| M2, OUT1 to X | i = gc1 u + gc2 u^2 + gc3 u^3, with u = -V(X) |
+| node X | capacitance cx to ground |
+| OUT1 load | i = go V(OUT1) + cout1 dV(OUT1)/dt |
+| follower | i(RFOUT) = gbuf (V(RFOUT) - e) + cbuf dV(RFOUT)/dt, e = abuf V(OUT1) + abuf2 V(OUT1)^2 + abuf3 V(OUT1)^3 |
+
+The noise is white: the thermal noise of rf at the simulation temperature, and three current sources into G (ngate), OUT1 (ncore) and RFOUT (nbuffer).
+
+## Where each parameter comes from
+
+The `model` bench (`benches/model.py`, decks `benches/model.cir` and `benches/model_run.cir`) runs at every corner. It first runs the transistor search with the logic, then measures the blocks at the code found, with the whole circuit around them so that every bias comes from the DAC at that code. It holds M1's gate and the servo's output VBP at their operating points through switches that the deck closes after the operating point, so that the servo cannot follow a sweep. VBP is held rather than the bleed gate because VBP also moves VCASP through the bleed's replica.
+
+| Parameter | Measurement |
+|---|---|
+| gm1, gm2, gm3 | DC sweep of M1's gate by +-60 mV with the servo held and CF open at DC: the current into OUT1 (its change times go) against the gate, as a fifth-order polynomial over +-20 mV, whose first three Taylor terms are kept |
+| gc1, gc2, gc3 | the same sweep: that current against the fall of node X |
+| go | DC sweep of a current into OUT1, gate and servo held |
+| abuf, abuf2, abuf3 | the same gate sweep through the transistor buffer to RFOUT with the 1 kohm load, as RFOUT against OUT1 over +-0.2 V where OUT1 reaches, referred to open circuit |
+| gbuf | DC sweep of a current into RFOUT with the 1 kohm load |
+| cbuf | .ac at 666 MHz, gate held and OUT1 driven: the output capacitance that gives the follower's measured loss |
+| cout1 | .ac at 666 MHz, gate held and OUT1 driven: OUT1's admittance less the feedback branch's |
+| rf, cf | the same .ac: the current that reaches the held gate from OUT1, as a series R and C |
+| cx | .ac at 666 MHz with the gate driven: the phase of the core's transconductance, as the pole gc1/cx |
+| cin, cpad | .ac at 666 MHz with the gate held and the source driven |
+| cg, gg | .ac at 666 MHz with the gate driven: what the gate draws beyond the feedback branch and Cin |
+| ngate, ncore, nbuffer | .noise of the closed loop at 666 MHz: the output noise of RB and the DAC, of the buffer, and of every other device of siblna, each divided by the closed-loop transimpedance from its node to RFOUT |
+
+rf and cf are the series equivalent of the feedback branch as the held gate sees it at 666 MHz. The drawn resistor's capacitance and the extracted plate capacitance make cf smaller than the drawn 21.6 pF, and the model's input match and gain follow that equivalent rather than the drawn values.
+
+The bench then runs the compiled model with the same source and load. gain_error_db is the difference between the model's v(RFOUT)/v(RFIN) and the transistors' at 666 MHz. iip3_dbm comes from two tones at 666 and 676 MHz, each at the available power given as level_dbm, fitted over 100 to 300 ns by least squares at every mixing product up to fifth order. The bench starts at -35 and -30 dBm and steps both levels down by 10 dB until the IM3 products rise by 2.7 to 3.3 dB per dB. The intercept is taken at the lower level and is the worse of its two sides. The model's noise figure at 666 MHz is printed beside the transistors' for information.
+
+## Results
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+
+## Against the transistors
+
+`make linearity-check` runs `linearity/siblna_linearity.toml`, outside CI. At each corner it runs the search, fits the model as the model bench does, and then runs the same two tones on the transistors at the trimmed code and the levels that the model used, and a single 666 MHz tone from -40 to -6 dBm in 3 dB steps for the 1 dB compression point. It simulates the schematics of every cell, because a 300 ns two-tone transient of the extracted netlists takes more than an hour at each level. Its model is fitted from the same schematics, so both sides of each comparison come from one netlist.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+
+A model that reads more than 2 dB above the transistors is wrong, whatever its row says.
+
+The failures met while fitting the model are in `doc/design_notes.rst`.
