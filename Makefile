@@ -46,7 +46,7 @@ build/cal/siblna_cal.vvp: rtl/siblna_cal.sv rtl/siblna_cal_cosim.sv
 logic:
 	signoff sim signoff/siblna.toml logic --corner tt
 
-# transistor two-tone and 1 dB compression at the trimmed code against the model, on the schematics
+# transistor two-tone and 1 dB compression at the trimmed code against the model, about two hours
 .PHONY: linearity-check
 linearity-check: all
 	signoff run linearity/siblna_linearity.toml

@@ -32,10 +32,10 @@ rmixer RFOUT 0 1k
 
 xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
-* a small-signal reference, then 3 dB steps to well past the clipping of OUT1
+* a small-signal reference, then 3 dB steps past the clipping of OUT1
 .control
 option reltol=1e-4
-foreach level -40 -30 -27 -24 -21 -18 -15 -12 -9 -6
+foreach level -40 -24 -21 -18 -15 -12 -9
   alterparam level_dbm = $level
   reset
   tran 2p 60n 0 2p

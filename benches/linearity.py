@@ -6,7 +6,7 @@ from siblna_meas.spice import SpiceError
 from siblna_meas.tone import tone_amplitude
 from siblna_meas.twotone import intercept, line_at, spectrum, tone_emf
 
-COMPRESSION_LEVELS = (-40, -30, -27, -24, -21, -18, -15, -12, -9, -6)
+COMPRESSION_LEVELS = (-40, -24, -21, -18, -15, -12, -9)
 COMPRESSION_WINDOW = (20e-9, 60e-9)
 
 

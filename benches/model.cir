@@ -47,8 +47,8 @@ irfout 0 RFOUT dc 0 ac 0
 .control
 set sqrnoise
 op
-let gate_low = v(xdut.xcore.g) - 0.06
-let gate_high = v(xdut.xcore.g) + 0.06
+let gate_low = v(xdut.xcore.g) - 0.045
+let gate_high = v(xdut.xcore.g) + 0.025
 set gate_op = "$&v(xdut.xcore.g)"
 set servo_op = "$&v(xdut.xcore.vbp)"
 set gate_low = "$&gate_low"

@@ -31,7 +31,7 @@ The `model` bench (`benches/model.py`, decks `benches/model.cir` and `benches/mo
 
 | Parameter | Measurement |
 |---|---|
-| gm1, gm2, gm3 | DC sweep of M1's gate by +-60 mV with the servo held and CF open at DC: the current into OUT1 (its change times go) against the gate, as a fifth-order polynomial over +-20 mV, whose first three Taylor terms are kept |
+| gm1, gm2, gm3 | DC sweep of M1's gate from 45 mV below to 25 mV above its operating point with the servo held and CF open at DC: the current into OUT1 (its change times go) against the gate, as a fifth-order polynomial over +-20 mV, whose first three Taylor terms are kept |
 | gc1, gc2, gc3 | the same sweep: that current against the fall of node X |
 | go | DC sweep of a current into OUT1, gate and servo held |
 | abuf, abuf2, abuf3 | the same gate sweep through the transistor buffer to RFOUT with the 1 kohm load, as RFOUT against OUT1 over +-0.2 V where OUT1 reaches, referred to open circuit |
@@ -55,7 +55,7 @@ The bench then runs the compiled model with the same source and load. gain_error
 
 ## Against the transistors
 
-`make linearity-check` runs `linearity/siblna_linearity.toml`, outside CI. At each corner it runs the search, fits the model as the model bench does, and then runs the same two tones on the transistors at the trimmed code and the levels that the model used, and a single 666 MHz tone from -40 to -6 dBm in 3 dB steps for the 1 dB compression point. It simulates the schematics of every cell, because a 300 ns two-tone transient of the extracted netlists takes more than an hour at each level. Its model is fitted from the same schematics, so both sides of each comparison come from one netlist.
+`make linearity-check` runs `linearity/siblna_linearity.toml`, outside CI, on the extracted layouts of the drawn cells as in the whole-circuit configuration. At each corner it runs the search, fits the model as the model bench does, and then runs the same two tones on the transistors at the trimmed code and the levels that the model used, and a single 666 MHz tone from -24 to -9 dBm in 3 dB steps, against one at -40 dBm, for the 1 dB compression point. A 300 ns two-tone transient of the extracted netlists takes about half an hour at each level.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
