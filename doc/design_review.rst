@@ -70,7 +70,7 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - C3
      - Buffer distortion at -12 dBm input is invisible to a model whose cubic term ends at OUT1.
      - medium
-     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. On the transistors the buffer adds about 0.7 dB to the IM3 products at OUT1.
+     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. In the transistor two-tone of ``make linearity-check`` the buffer adds 0.6 to 0.9 dB to the IM3 products against the tones at OUT1.
      - iip3
    * - C4
      - A replica bleed copied from the core follows the held code, not the trial code, so CMP reads 0 and the slow corner lands about 1 dB high.

@@ -59,7 +59,7 @@ The model is described in `doc/model.md`, the logic's testbenches and flow in `d
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/siblna.toml` of the commit that carries this table, at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
+Every figure below comes from one `signoff run signoff/siblna.toml` of commit fc334c8, made by `.ci/run` on a clean clone (its last line was SIGNOFF PASS siblna; later commits change documents and comments only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -85,6 +85,14 @@ Every figure below comes from one `signoff run signoff/siblna.toml` of the commi
 | replica legs' mid bias against VB, 64 codes | at most 1 mV (own row) | 0.26 | 0.32 | 0.45 | met |
 | temperature change for 1 dB of gain drift at a held code | at least 20 C (own row) | 75 | 79 | 67 | met |
 | power after calibration | at most 45 mW | 27.2 | | | met |
+| IIP3 at 666 MHz, two tones on the Verilog-A model | at least -12 dBm (-6 dBm stretch at tt) | -2.66 | -3.91 | -1.52 | met |
+| model gain against the transistors' at 666 MHz | at most 0.5 dB apart | 0.08 | 0.02 | 0.23 | met |
+| noise figure at 666 MHz, model and transistors | (reported) | 3.51 and 3.51 | 3.02 and 3.01 | 3.97 and 4.00 | |
+| failed checks of the logic testbench, unknown outputs after reset | 0 and 0 | 0 and 0 | | | met |
+| violations after detailed routing, stock OpenROAD flow | 0 | 0 | | | met |
+| worst setup and hold slack of the routed logic, 5% derate | at least 0 ns | | 8.12 and 0.28 | 9.28 and 0.11 | met |
+
+The logic and flow rows are single runs whose own slow and fast Liberty corners appear under slow and fast. The model's IIP3 is compared with a transistor two-tone at each corner in `doc/model.md`.
 
 Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): zero DRC errors, an LVS match and one row on that block alone at the three corners, as listed in `doc/layout.rst`. The shortest bench of each block was also run once at four crossings of the specification's ranges, on the schematics; `doc/crossings.rst` records it.
 
