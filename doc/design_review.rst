@@ -55,7 +55,7 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium
-     - The model bench sweeps M1's gate with the servo's output held, so the core is open-loop with RL, M2 and the bleed in place, and takes the core's polynomial, M2's polynomial and OUT1's conductance from that sweep and a current sweep into OUT1. OUT1's capacitance comes from .ac of the core at 666 MHz. The model reads within 0.23 dB of the transistors' gain, and ``make linearity-check`` puts its IIP3 0.9 to 1.2 dB above the transistors' (``doc/model.md``).
+     - The model bench sweeps M1's gate with the servo's output held, so the core is open-loop with RL, M2 and the bleed in place, and takes the core's polynomial, M2's polynomial and OUT1's conductance from that sweep and a current sweep into OUT1. OUT1's capacitance comes from .ac of the core at 666 MHz. The model reads within 0.23 dB of the transistors' gain, and ``make linearity-check`` puts its IIP3 1.4 to 1.6 dB above the transistors' on the extracted cells (``doc/model.md``).
      - model_gain_agreement, iip3
    * - C1
      - The code is held after power-up at 27 C. Warming to 85 C lowers gm by about 1.1 dB (2.5 dB from -30 C), while every gain row trims at the temperature where it measures.
@@ -70,7 +70,7 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - C3
      - Buffer distortion at -12 dBm input is invisible to a model whose cubic term ends at OUT1.
      - medium
-     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. In the transistor two-tone of ``make linearity-check`` the buffer adds 0.6 to 0.9 dB to the IM3 products against the tones at OUT1.
+     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. In the transistor two-tone of ``make linearity-check`` the buffer adds 0.6 to 0.8 dB to the IM3 products against the tones at OUT1.
      - iip3
    * - C4
      - A replica bleed copied from the core follows the held code, not the trial code, so CMP reads 0 and the slow corner lands about 1 dB high.

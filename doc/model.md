@@ -69,8 +69,21 @@ The distortion is set by OUT1's room towards VDD. The load resistors carry only 
 
 `make linearity-check` runs `linearity/siblna_linearity.toml`, outside CI, on the extracted layouts of the drawn cells as in the whole-circuit configuration. At each corner it runs the search, fits the model as the model bench does, and then runs the same two tones on the transistors at the trimmed code and the levels that the model used, and a single 666 MHz tone from -24 to -9 dBm in 3 dB steps, against one at -40 dBm, for the 1 dB compression point. A 300 ns two-tone transient of the extracted netlists takes about half an hour at each level.
 
+The run below was made on 2026-12-24 from commit fc334c8, the commit of the signoff run above. Its last line was SIGNOFF PASS siblna_linearity.
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
+| code found by the search | 12 | 5 | 24 |
+| IIP3 at 666 MHz, transistors (-35 and -30 dBm) | -4.14 dBm | -5.51 dBm | -2.89 dBm |
+| IIP3 at 666 MHz, model, same levels | -2.66 dBm | -3.91 dBm | -1.52 dBm |
+| model above the transistors (at most 2 dB) | 1.48 dB | 1.60 dB | 1.37 dB |
+| IM3 slope, transistors and model | 3.15 and 3.20 | 3.16 and 3.21 | 3.12 and 3.16 |
+| IM3 against the tone at -35 dBm, transistors: gate, OUT1, RFOUT | -68.4, -62.4, -61.7 dB | -65.8, -59.8, -59.0 dB | -70.5, -65.0, -64.4 dB |
+| input 1 dB compression point at 666 MHz, transistors | -16.2 dBm | -17.1 dBm | -14.9 dBm |
+
+The model reads 1.4 to 1.6 dB above the transistors at every corner, inside the 2 dB that this check allows but always on the optimistic side, so a receiver budget should take the transistors' figures. Most of the IM3 arises in the core, and the buffer adds 0.6 to 0.8 dB to it. The gain compresses by clipping rather than gradually, as OUT1 reaches VDD, so the compression point lies about 12 dB below the IIP3, further than the 9.6 dB of a pure cubic.
+
+A first run of the same check on the schematics, from commit 6b72a6d with the IM3 printout of fc334c8's bench added, gave transistor IIP3s of -3.37, -4.85 and -2.15 dBm against the schematic model's -2.35, -3.99 and -1.00 dBm, and compression points of -16.3, -17.1 and -15.1 dBm, at tt, slow and fast. The extracted layouts cost the transistors 0.7 to 0.8 dB of IIP3, of which the model follows about a third.
 
 A model that reads more than 2 dB above the transistors is wrong, whatever its row says.
 
