@@ -4,7 +4,7 @@ from model import SLOPE, TONES, WINDOW, model_two_tone, transistor_blocks
 from siblna_bench import emit, main, trim
 from siblna_meas.spice import SpiceError
 from siblna_meas.tone import tone_amplitude
-from siblna_meas.twotone import intercept, line_at, spectrum, tone_emf
+from siblna_meas.twotone import im3_slope, intercept, line_at, spectrum, tone_emf
 
 COMPRESSION_LEVELS = (-40, -24, -21, -18, -15, -12, -9)
 COMPRESSION_WINDOW = (20e-9, 60e-9)
@@ -28,7 +28,7 @@ def transistor_two_tone(corner, code, levels):
         products.append(im3)
         print(f"transistors at {level:g} dBm: IM3 against the tone {im3_dbc(tones, 'v(xdut.xcore.g)'):.2f} dB at "
               f"the gate, {im3_dbc(tones, 'v(xdut.out1)'):.2f} dB at OUT1, {im3_dbc(tones, 'v(rfout)'):.2f} dB at RFOUT")
-    slope = min((products[1][side] - products[0][side]) / (levels[1] - levels[0]) for side in range(2))
+    slope = im3_slope(levels, products)
     return intercepts, slope
 
 

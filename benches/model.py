@@ -6,7 +6,7 @@ from siblna_meas import model as fit
 from siblna_meas.netlist import instances
 from siblna_meas.noise import device_noise, noise_figure_db, printed_noise
 from siblna_meas.spice import SpiceError, run
-from siblna_meas.twotone import intercept, line_dbm, spectrum
+from siblna_meas.twotone import im3_slope, intercept, line_dbm, spectrum
 
 TONES = (666e6, 676e6)
 # level pairs tried in turn until IM3 rises near 3 dB per dB
@@ -55,7 +55,9 @@ def run_model(corner, values, noise, levels):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(OSDI)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise SpiceError("SIGNOFF_TEMP is unset, so the model's noise has no temperature")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     card = fit.model_card("siblna_fit", values, noise)
     (corner.dir / "model.inc").write_text(
         "* written by benches/model.py from the block measurements of this run\n"
@@ -77,7 +79,7 @@ def two_tone(corner, levels):
         intercepts.append(iip3)
         products.append(im3)
         rows += [(f, level, line_dbm(a)) for f, a in zip(lines_f, lines) if 600e6 <= f <= 740e6]
-    slope = min((products[1][side] - products[0][side]) / (levels[1] - levels[0]) for side in range(2))
+    slope = im3_slope(levels, products)
     return intercepts, slope, rows
 
 

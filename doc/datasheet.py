@@ -307,7 +307,7 @@ def with_table(text, table, verdict):
         BEGIN,
         "",
         "Every figure comes from one `signoff run signoff/siblna.toml` (verdict "
-        f"{verdict}) of the commit that carries this file. From names the source of each figure: "
+        f"{verdict}), the run that the README's results name. From names the source of each figure: "
         "the extracted layout of the four drawn cells (capacitance only, with the comparator and the kit "
         "buffers as schematics), the schematics, the Verilog-A model, the RTL or the OpenROAD flow. "
         "Rows that the run did not measure read not run.",

@@ -87,10 +87,22 @@ Servo fault too slow to judge on the extracted core
 The notes below were met while building the Verilog-A model. Their figures come from ``signoff sim`` runs of the model bench and from transistor two-tone decks at tt, made while each failure stood and not kept.
 
 Open-loop sweep followed by the servo
-   A first DC sweep of M1's gate held the bleed gate VBPF. The servo's output VBP still moved VCASP through the bleed's replica, so the bleed current followed OUT1 and the open-loop output resistance at OUT1 read 37 ohm instead of 103 ohm. The bench now holds VBP, which fixes both.
+   A first DC sweep of M1's gate held the bleed gate VBPF. The servo's output VBP still moved VCASP through the bleed's replica, so the bleed current followed OUT1 and the open-loop output resistance at OUT1 read 37 ohm instead of 103 ohm on the extracted core at tt. The bench now holds VBP, which fixes both.
 
 Follower feedthrough made the model's gain high
-   A follower with a gate-to-source feedthrough capacitor matched the buffer's complex gain at 666 MHz exactly, but the feedthrough, with RFOUT lagging OUT1, put a negative conductance on OUT1, and the model's gain read 0.51 dB above the transistors'. The follower now has an output capacitance only, fitted to its loss at 666 MHz, and the gain agrees within 0.23 dB.
+   A follower with a gate-to-source feedthrough capacitor matched the buffer's complex gain at 666 MHz exactly, but the feedthrough, with RFOUT lagging OUT1, put a negative conductance on OUT1, and the model's gain read 0.51 dB above the transistors' on the extracted cells at tt. The follower now has an output capacitance only, fitted to its loss at 666 MHz, and the gain agrees within 0.23 dB.
 
 Model IIP3 2.4 dB above the transistors
    With M1's polynomial taken straight to OUT1 and the cascode as a linear pole, the model gave -0.93 dBm on the schematic at tt against the transistors' -3.37 dBm. The transistors' OUT1 carried 50% more of the 1.33 GHz product than the model's, and less of the 10 MHz one, so the missing term grew with frequency. M2 carries only the load resistors' 2.9 mA, which two tones at -35 dBm modulate by about a third, and node X's capacitance takes a share of M1's current that depends on M2's transconductance at RF, which no DC sweep shows. M2 is now a nonlinear transconductor from node X, fitted from the same sweep, with X's capacitance from the phase of the core's transconductance. The model then read 1.0 dB high at tt.
+
+Cubic term lost in the solver's tolerance
+   At ngspice's default tolerances the gate sweep's third-order coefficient changed sign between fit spans of 20, 30 and 40 mV, because each point was solved to about a millivolt at OUT1. The sweep now runs at reltol 1e-6 and vntol 1 nV. At reltol 1e-7 the gmin stepping failed and the sweep did not finish.
+
+IM3 slope far from 3 under the model fault
+   With the reference divider swapped, the model's IM3 rose 3.5 to 3.6 dB per dB between -35 and -30 dBm at tt, and 121 dB per dB in a later fault run at tt, so no intercept could be extrapolated and the bench stopped, which signoff counts as no catch. The bench now steps both levels down by 10 dB until the slope lies between 2.7 and 3.3. The fault then reads -21.0 to -24.6 dBm. Its buffer fit also failed at first, because OUT1 cannot rise 0.15 V towards VDD; the follower is now fitted over whatever part of +-0.2 V the sweep reaches, at least 20 mV either side.
+
+Compression points overwritten
+   The compression deck wrote ``compression_$level.raw``, which ngspice reads as a variable named ``level.raw``, so every level went to one file and the bench found none of them. The name is now ``compression_{$level}.raw``.
+
+Linearity check timed out under load
+   A first run of ``make linearity-check`` on the extracted cells, started at low priority beside a CI run, had its search exceed the bench's 900 s limit at every corner. It was run again on an otherwise idle machine, where the search takes about two minutes. The limit is unchanged.

@@ -50,12 +50,12 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - R8
      - An unsynchronised reset release inside the removal window skips a step of the search.
      - medium
-     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The logic bench releases reset from 2 ns before to 2 ns after a clock edge and in the same instant on either side of it, and DONE comes 11 or 12 edges after the release with every step of the search taken. The flow's constraints give rst_n input delays on CAL_CLK, so recovery and removal are timed at the synchroniser's flops (removal slack from rst_n 0.21 ns at fast).
+     - Reset asserts at once and is released through a two-flop synchroniser on CAL_CLK. The logic bench releases reset from 2 ns before to 2 ns after a clock edge and in the same instant on either side of it, and DONE comes 11 or 12 edges after the release with every step of the search taken. The flow's constraints give rst_n input delays on CAL_CLK, so recovery and removal are timed at the synchroniser's flops (removal slack from rst_n 0.21 ns at fast). In the whole-circuit run of fc334c8 the logic bench printed failures = 0 with DONE at most 12 edges after a release, and the flow bench hold slack 0.28 and 0.11 ns at slow and fast, the worst a removal check.
      - logic_bench, search_cycles; flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
    * - R9
      - A model whose cubic term comes from M1 alone misses the output side and reads high.
      - medium
-     - The model bench sweeps M1's gate with the servo's output held, so the core is open-loop with RL, M2 and the bleed in place, and takes the core's polynomial, M2's polynomial and OUT1's conductance from that sweep and a current sweep into OUT1. OUT1's capacitance comes from .ac of the core at 666 MHz. The model reads within 0.23 dB of the transistors' gain, and ``make linearity-check`` puts its IIP3 1.4 to 1.6 dB above the transistors' on the extracted cells (``doc/model.md``).
+     - The model bench sweeps M1's gate with the servo's output held, so the core is open-loop with RL, M2 and the bleed in place, and takes the core's polynomial, M2's polynomial and OUT1's conductance from that sweep and a current sweep into OUT1. OUT1's capacitance comes from .ac of the core at 666 MHz. In the whole-circuit run of fc334c8 (extracted cells) the model bench printed gain_error_db 0.08, 0.02 and 0.23 dB and iip3_dbm -2.66, -3.91 and -1.52 dBm at tt, slow and fast; ``make linearity-check`` at the same commit puts that IIP3 1.37 to 1.60 dB above the transistors' (``doc/model.md``).
      - model_gain_agreement, iip3
    * - C1
      - The code is held after power-up at 27 C. Warming to 85 C lowers gm by about 1.1 dB (2.5 dB from -30 C), while every gain row trims at the temperature where it measures.
@@ -70,7 +70,7 @@ The plan was reviewed once before any circuit existed (findings R1 to R9), and a
    * - C3
      - Buffer distortion at -12 dBm input is invisible to a model whose cubic term ends at OUT1.
      - medium
-     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. In the transistor two-tone of ``make linearity-check`` the buffer adds 0.6 to 0.8 dB to the IM3 products against the tones at OUT1.
+     - The same DC sweep runs through the transistor buffer to RFOUT with the 1 kohm load connected, and the follower's gain polynomial and output conductance come from it and from a current sweep into RFOUT. In the transistor two-tone of ``make linearity-check`` at fc334c8 (extracted cells, -35 dBm) the IM3 products stand at -62.4, -59.8 and -65.0 dB against the tone at OUT1 and -61.7, -59.0 and -64.4 dB at RFOUT at tt, slow and fast, so the buffer adds 0.6 to 0.8 dB.
      - iip3
    * - C4
      - A replica bleed copied from the core follows the held code, not the trial code, so CMP reads 0 and the slow corner lands about 1 dB high.

@@ -21,14 +21,12 @@ def taylor(x, y, x0, span=SPAN, degree=DEGREE, reach=None):
     """
     reach = 0.9 * span if reach is None else reach
     x = np.real(np.asarray(x, dtype=complex))
-    y = np.real(np.asarray(y, dtype=complex))
     inside = np.abs(x - x0) <= span * (1 + 1e-9)
     if np.count_nonzero(inside) < degree + 4:
         raise ValueError(f"only {np.count_nonzero(inside)} swept points within {span * 1e3:g} mV of {x0:g} V")
     if x[inside].min() > x0 - reach or x[inside].max() < x0 + reach:
         raise ValueError(f"the sweep does not reach {reach * 1e3:g} mV either side of {x0:g} V")
-    coefficients = np.polynomial.polynomial.polyfit(x[inside] - x0, y[inside], degree)
-    return tuple(float(value) for value in coefficients[1:4])
+    return taylor_within(x, y, x0, inside, degree)
 
 
 def taylor_within(x, y, x0, inside, degree=DEGREE):

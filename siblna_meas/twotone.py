@@ -82,3 +82,8 @@ def intercept(level_dbm, frequency, lines, f1, f2):
     products = [line_dbm(line_at(frequency, lines, f)) for f in (2 * f1 - f2, 2 * f2 - f1)]
     sides = [level_dbm + (fundamental[side] - products[side]) / 2 for side in range(2)]
     return min(sides), fundamental, products
+
+
+def im3_slope(levels, products):
+    """Rise of the IM3 products between two input levels in dB per dB, the lower of the two sides."""
+    return min((products[1][side] - products[0][side]) / (levels[1] - levels[0]) for side in range(2))

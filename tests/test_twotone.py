@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from siblna_meas.twotone import available_dbm, intercept, line_dbm, mixing_frequencies, spectrum, tone_emf
+from siblna_meas.twotone import available_dbm, im3_slope, intercept, line_dbm, mixing_frequencies, spectrum, tone_emf
 
 F1, F2 = 666e6, 676e6
 STEP = 2e-12
@@ -43,8 +43,8 @@ def test_im3_rises_three_times_as_fast():
     for level in (-40.0, -35.0):
         t, v = cubic_response(tone_emf(level))
         frequency, lines = spectrum(t, v, F1, F2, 100e-9, 300e-9)
-        products.append(intercept(level, frequency, lines, F1, F2)[2][0])
-    assert (products[1] - products[0]) / 5 == pytest.approx(3.0, abs=0.02)
+        products.append(intercept(level, frequency, lines, F1, F2)[2])
+    assert im3_slope((-40.0, -35.0), products) == pytest.approx(3.0, abs=0.02)
 
 
 def test_short_or_sparse_windows_are_refused():
