@@ -1,6 +1,6 @@
 from siblna_bench import emit, main, trim
 from siblna_meas.drift import gain_drift
-from siblna_meas.rf import gain_at_db
+from siblna_meas.rf import across_load, gain_at_db
 
 FREQUENCY = 666e6
 TEMPERATURES = {"cold": -30.0, "room": 27.0, "hot": 85.0}
@@ -18,7 +18,7 @@ def measure(corner):
         place.run("gain_drift", **{f"code_{label}": code for label, code in codes.items()})
         for trimmed in TEMPERATURES:
             vectors = place.raw(f"gain_code_{trimmed}.raw")
-            gains[trimmed, measured] = gain_at_db(vectors["frequency"], vectors["v(rfout)"], vectors["v(rfin)"],
+            gains[trimmed, measured] = gain_at_db(vectors["frequency"], across_load(vectors), vectors["v(rfin)"],
                                                   FREQUENCY)
 
     drift = gain_drift((TEMPERATURES[trimmed], TEMPERATURES[measured], gains[trimmed, trimmed],

@@ -22,7 +22,7 @@ vb5 B5 0 {vdd*(floor(code/32)%2)}
 * terminal copies
 e1d c1d 0 xcore.X 0 1
 e1g c1g 0 xcore.G 0 1
-xc1 c1d c1g 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=640 nf=80
+xc1 c1d c1g 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=640 nf=160
 e2d c2d 0 OUT1 0 1
 e2g c2g 0 VCAS 0 1
 e2s c2s 0 xcore.X 0 1

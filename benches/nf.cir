@@ -1,11 +1,10 @@
 siblna noise figure at 666 MHz at the trimmed code
 .include corner.inc
 
-* supply through its bond wire resistance, reference current from the bench
+* supply, ground and RF input through the package, reference current from the bench
 vsupply supply 0 dc {vdd}
-rsupply supply VDD 0.2
-vground VSS 0 0
-iref VDD IREF dc 20u
+xpackage supply 0 RFIN VDD VSS PAD package
+iref supply IREF dc {iref}
 
 * code held by drivers with an output resistance, calibration off
 vcode0 code0_drive 0 {vdd*(floor(code/1)%2)}
@@ -26,27 +25,26 @@ vclock CAL_CLK 0 0
 * source and mixer load
 vsource source 0 dc 0 ac 1
 rsource source RFIN 50
-cmixer RFOUT 0 1p
-rmixer RFOUT 0 1k
+cmixer RFOUT VSS 1p
+rmixer RFOUT VSS 1k
 
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
+xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
-* one frequency point, so that `print all` names every device's noise on its own line;
-* KLU breaks .noise, so this deck keeps the default sparse solver
-* the analyses run before the printout, because their solver notes would land inside it
+* the band sweep first, then one frequency point, so that `print all` names every device's
+* noise on its own line; KLU breaks .noise, so this deck keeps the default sparse solver
+* every analysis runs before the printout, because their solver notes would land inside it
 .control
 set sqrnoise
 op
 ac lin 1 666meg 666meg
-write nf_ac.raw v(source) v(RFOUT)
-noise v(RFOUT) vsource lin 1 666meg 666meg 1
+write nf_ac.raw v(source) v(RFOUT) v(VSS)
+noise v(RFOUT,VSS) vsource lin 15 470meg 862meg 1
 setplot noise1
-print all
-
-* band sweep after the printout; a noise analysis of one point makes no integrated plot,
-* so this sweep's spectrum is noise2 (and its integral noise3)
-noise v(RFOUT) vsource lin 15 470meg 862meg 1
-setplot noise2
 write nf_band.raw onoise_spectrum inoise_spectrum onoise_rsource
+
+* the sweep made noise1 and its integral noise2; one point makes no integral
+noise v(RFOUT,VSS) vsource lin 1 666meg 666meg 1
+setplot noise3
+print all
 .endc
 .end

@@ -1,6 +1,7 @@
 from siblna_bench import ROOT, emit, main, trim
 from siblna_meas.netlist import group_devices, instances
 from siblna_meas.noise import at, band_noise_figure_db, contributors, device_noise, noise_figure_db, printed_noise
+from siblna_meas.rf import across_load
 from siblna_meas.spice import SpiceError
 
 FREQUENCY = 666e6
@@ -15,7 +16,7 @@ def measure(corner):
     if abs(frequency - FREQUENCY) > 1e-9 * FREQUENCY or ac["frequency"].size != 1:
         raise SpiceError(f"noise and gain must be taken at {FREQUENCY:g} Hz alone")
 
-    gain = abs(ac["v(rfout)"][0] / ac["v(source)"][0])
+    gain = abs(across_load(ac)[0] / ac["v(source)"][0])
     figure = noise_figure_db(densities["onoise_spectrum"], device_noise(densities)[SOURCE], gain)
     emit(code=code, nf_666_db=figure)
 

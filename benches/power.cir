@@ -1,11 +1,10 @@
 siblna supply power after calibration
 .include corner.inc
 
-* supply through its bond wire resistance, reference current from the bench
+* supply, ground and RF input through the package, reference current from the bench
 vsupply supply 0 pwl(0 0 1u {vdd})
-rsupply supply VDD 0.2
-vground VSS 0 0
-iref VDD IREF pwl(0 0 1u 20u)
+xpackage supply 0 RFIN VDD VSS PAD package
+iref supply IREF pwl(0 0 1u {iref})
 
 * clock and power-on reset through real source impedances
 vclock clock_drive 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
@@ -16,11 +15,11 @@ rreset reset_drive RST_N 100
 * source and mixer load
 vsource source 0 dc 0
 rsource source RFIN 50
-cmixer RFOUT 0 1p
-rmixer RFOUT 0 1k
+cmixer RFOUT VSS 1p
+rmixer RFOUT VSS 1k
 
 xlogic CAL_CLK RST_N CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN DONE siblna_cal_dig
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
+xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
 .save v(RST_N) v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 .save i(vsupply) v(xdut.xcore.G) v(xdut.OUT1)

@@ -1,4 +1,4 @@
-from siblna_bench import PERIOD, SETTLE, check_settled, emit, main, search_result
+from siblna_bench import LONG_RUN_S, PERIOD, SETTLE, check_settled, emit, main, search_result
 from siblna_meas.power import mean_power
 from siblna_meas.spice import SpiceError
 
@@ -6,7 +6,7 @@ WINDOW = 0.5e-6
 
 
 def measure(corner):
-    corner.run("power")
+    corner.run("power", timeout_s=LONG_RUN_S)
     vectors = corner.raw("power.raw")
     result = search_result(corner, vectors)
     t = vectors["time"]

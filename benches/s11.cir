@@ -1,11 +1,10 @@
 siblna input match at the trimmed code
 .include corner.inc
 
-* supply through its bond wire resistance, reference current from the bench
+* supply, ground and RF input through the package, reference current from the bench
 vsupply supply 0 dc {vdd}
-rsupply supply VDD 0.2
-vground VSS 0 0
-iref VDD IREF dc 20u
+xpackage supply 0 RFIN VDD VSS PAD package
+iref supply IREF dc {iref}
 
 * code held by drivers with an output resistance, calibration off
 vcode0 code0_drive 0 {vdd*(floor(code/1)%2)}
@@ -26,10 +25,10 @@ vclock CAL_CLK 0 0
 * source and mixer load
 vsource source 0 dc 0 ac 1
 rsource source RFIN 50
-cmixer RFOUT 0 1p
-rmixer RFOUT 0 1k
+cmixer RFOUT VSS 1p
+rmixer RFOUT VSS 1k
 
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
+xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
 .control
 ac lin 57 470meg 862meg

@@ -6,11 +6,10 @@ siblna comparator decisions at the 64 codes, then the search from code 63
 .param period=100e-9 hold={period} first=50e-9
 .param handover={first+64*hold+1e-9} release={first+63*hold-30e-9}
 
-* supply through its bond wire resistance, reference current from the bench
+* supply, ground and RF input through the package, reference current from the bench
 vsupply supply 0 dc {vdd}
-rsupply supply VDD 0.2
-vground VSS 0 0
-iref VDD IREF dc 20u
+xpackage supply 0 RFIN VDD VSS PAD package
+iref supply IREF dc {iref}
 
 * clock and reset through real source impedances
 vclock clock_drive 0 pulse(0 {vdd} {first} 200p 200p {period/2-200e-12} {period})
@@ -46,12 +45,12 @@ rcalen cal_en_drive CAL_EN 200
 * source and mixer load
 vsource source 0 dc 0
 rsource source RFIN 50
-cmixer RFOUT 0 1p
-rmixer RFOUT 0 1k
+cmixer RFOUT VSS 1p
+rmixer RFOUT VSS 1k
 
 xlogic CAL_CLK RST_N CMP logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5
 + logic_cal_en DONE siblna_cal_dig
-xdut VDD VSS RFIN RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
+xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
 * trapezoidal integration stalls in sub-picosecond steps at some of the comparator's
 * precharge edges, for minutes at a time, so this deck integrates by Gear

@@ -15,6 +15,10 @@ BENCHES = ROOT / "benches"
 PERIOD = 100e-9
 NOMINAL_CODE = 19
 
+# the power-up transients on the extracted cells and the package run past 15 minutes on a
+# loaded machine, so they get the bench's whole 30 minutes less room for the measurement
+LONG_RUN_S = 1740
+
 # six time constants of a bias network of up to 0.6 us
 SETTLE = 3.6e-6
 SETTLED_V = 1e-3
@@ -61,7 +65,11 @@ class Corner:
             f".include {self.netlist}",
             f".include {ROOT / 'spice/siblna.spice'}",
             f".include {ROOT / 'spice/siblna_cal.spice'}",
+            f".include {ROOT / 'spice/package.spice'}",
         ]
+        # the reference current from the bench, which a corner of the crossings may move
+        iref = os.environ.get("SIGNOFF_IREF", os.environ.get("SIGNOFF_iref", "20u"))
+        lines += [f".param iref={iref}"]
         lines += [f".param {name}={value}" for name, value in params.items()]
         return "\n".join(lines) + "\n"
 

@@ -1,4 +1,5 @@
-from siblna_bench import PERIOD, SETTLE, check_settled, emit, main, search_result
+from siblna_bench import LONG_RUN_S, PERIOD, SETTLE, check_settled, emit, main, search_result
+from siblna_meas.rf import across_load
 from siblna_meas.spice import SpiceError
 from siblna_meas.tone import tone_amplitude, tone_gain_db
 
@@ -7,10 +8,10 @@ WINDOW = 0.4e-6
 
 
 def measure(corner):
-    corner.run("top")
+    corner.run("top", timeout_s=LONG_RUN_S)
     vectors = corner.raw("top.raw")
     result = search_result(corner, vectors)
-    t, rfin, rfout = vectors["time"], vectors["v(rfin)"], vectors["v(rfout)"]
+    t, rfin, rfout = vectors["time"], vectors["v(rfin)"], across_load(vectors)
     start = result.done + SETTLE
     stop = start + WINDOW
     if stop > t[-1]:

@@ -19,6 +19,14 @@ def band_mask(frequency, band):
     return mask
 
 
+def across_load(vectors, node="v(rfout)", ground="v(vss)"):
+    """A node's voltage against the die's VSS, where the on-chip mixer load returns."""
+    missing = [name for name in (node, ground) if name not in vectors]
+    if missing:
+        raise ValueError("vector " + ", ".join(missing) + " was not saved")
+    return np.asarray(vectors[node]) - np.asarray(vectors[ground])
+
+
 def gain_db(frequency, vout, vin, band=BAND):
     """Lowest and highest 20 log10|vout/vin| within the band, edges included."""
     mask = band_mask(frequency, band)

@@ -146,3 +146,11 @@ def test_attenuator_through_ngspice(tmp_path):
     k_min, _, delta_max, _ = rf.rollett(vectors["frequency"], rf.s_from_ngspice(vectors))
     assert k_min == pytest.approx(1.2482, abs=1e-3)
     assert delta_max == pytest.approx(0.5012, abs=1e-3)
+
+
+def test_across_load_takes_the_die_ground_off():
+    vectors = {"v(rfout)": np.array([1.0 + 1j, 3.0]), "v(vss)": np.array([0.25j, 1.0])}
+    assert np.allclose(rf.across_load(vectors), [1.0 + 0.75j, 2.0])
+    assert np.allclose(rf.across_load({"v(a)": np.array([2.0]), "v(vss)": np.array([0.5])}, "v(a)"), [1.5])
+    with pytest.raises(ValueError):
+        rf.across_load({"v(rfout)": np.array([1.0])})
