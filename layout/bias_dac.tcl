@@ -17,7 +17,7 @@ set MPRS {W 160 L 0.15 nf 16}
 set MPC {W 4 L 0.5 nf 1}
 set MQ {W 8 L 0.5 nf 1}
 set MH {W 8 L 0.5 nf 1}
-set MR {W 64 L 0.18 nf 8}
+set MR {W 64 L 0.18 nf 16}
 set MRC {W 80 L 0.15 nf 8}
 set MC {W 2 L 0.15 nf 1}
 set MBD {W 2.4 L 0.5 nf 1}
@@ -34,6 +34,40 @@ set poly sky130_fd_pr__res_high_po_1p41
 # the NMOS row (bias devices over the array, steering switches and the code
 # inverters' NMOS right of the trunks) under its channel; the PMOS mirror row under its channel; a channel for
 # the capacitors and the MIM row. Trunks on the right join the channels.
+# The mirror's heavy terminals (about 2 mA each) leave on plates over their
+# straps instead of risers: PB, RP and XR on metal 4 bridges between
+# neighbours, VB on metal 5 from MPBS down to MRC, VDD on metal 5 from a bar
+# over the PMOS row down onto MPB and MPR, and the VSS and IREP ports on
+# MR's and MPRS's own plates.
+set bridged {{XMR drain} {XMRC source} {XMPB drain} {XMPBS source} {XMPR drain} {XMPRS source} {XMPRS drain}}
+
+# plate over the drain (upper) or source (lower) strap of a placed
+# transistor, clear of the source riser where that crosses the drain strap
+proc strap_plate {name terminal to} {
+    global parts
+    set part [dict get $parts $name]
+    set geometry [dict get $part geometry]
+    set columns [dict get $geometry columns]
+    lassign [dict get [dict get $part wires] $terminal] low high
+    set left [expr {[lindex $columns 0] - 0.15}]
+    if {$terminal eq "drain"} {set left [expr {max($left, [dict get $part spot] + 0.67)}]}
+    set right [expr {[lindex $columns end] + 0.15}]
+    plate m2 $to $left [expr {$low + 0.05}] $right [expr {$high - 0.05}]
+    return [list $left [expr {$low + 0.05}] $right [expr {$high - 0.05}]]
+}
+
+# metal 4 bridge from one transistor's drain plate to the next one's source
+# plate, down through the gap between their guard rings
+proc bridge {from to} {
+    global parts
+    lassign $from - low_a right_a high_a
+    lassign $to left_b low_b - high_b
+    set x [expr {$right_a + 1.0}]
+    rect m4 [expr {$right_a - 0.5}] $low_a [expr {$x + 1.2}] $high_a
+    rect m4 $x [expr {min($low_a, $low_b)}] [expr {$x + 1.2}] [expr {max($high_a, $high_b)}]
+    rect m4 $x $low_b [expr {$left_b + 0.5}] $high_b
+}
+
 set array [dac_array 0 0]
 lassign [dict get $array outline] - - array_right array_top
 
@@ -61,11 +95,16 @@ foreach {name size drain gate source} [list \
         XMBD $MBD VBUF VBUF VSS XMC $MC VCAS VCAS XT XMR $MR XR VB VSS \
         XMRC $MRC VB VCAS XR XMEN $MEN ENB CAL_EN VSS] {
     place $name $nfet $size viagr 100
-    tie $name drain $drain $lanes_b
-    tie $name gate $gate $lanes_b
-    tie $name source $source $lanes_b
+    foreach terminal {drain gate source} net [list $drain $gate $source] {
+        if {[list $name $terminal] ni $bridged} {tie $name $terminal $net $lanes_b}
+    }
     tie $name body VSS $lanes_b
 }
+
+# MR's source plate carries the VSS port; XR bridges to MRC, whose drain plate takes VB on metal 5
+set vss_plate [strap_plate XMR source m4]
+bridge [strap_plate XMR drain m4] [strap_plate XMRC source m4]
+set vb_low [strap_plate XMRC drain m5]
 
 # steering switches and inverters, right of the array's trunks
 set cursor [expr {$array_right + 1.0}]
@@ -116,11 +155,37 @@ foreach {name size drain gate source} [list \
         XMIP2 $MEP CODEB2 CODE2 VDD XMIP3 $MEP CODEB3 CODE3 VDD XMIP4 $MEP CODEB4 CODE4 VDD \
         XMIP5 $MEP CODEB5 CODE5 VDD] {
     place $name $pfet $size viagr 100
-    tie $name drain $drain $lanes_c
-    tie $name gate $gate $lanes_c
-    tie $name source $source $lanes_c
+    foreach terminal {drain gate source} net [list $drain $gate $source] {
+        if {[list $name $terminal] ni $bridged} {tie $name $terminal $net $lanes_c}
+    }
     tie $name body VDD $lanes_c
 }
+
+# mirror plates and bridges
+set vdd_b [strap_plate XMPB source m5]
+bridge [strap_plate XMPB drain m4] [strap_plate XMPBS source m4]
+set vb_high [strap_plate XMPBS drain m5]
+set vdd_r [strap_plate XMPR source m5]
+bridge [strap_plate XMPR drain m4] [strap_plate XMPRS source m4]
+set irep_plate [strap_plate XMPRS drain m4]
+
+# VB on metal 5, down from MPBS, along under the PMOS row and down onto MRC
+lassign $vb_high left - right top
+set middle [expr {($left + $right) / 2}]
+lassign $vb_low left_c low_c right_c high_c
+set turn [expr {$row_y - [dict get [mos_geometry $pfet 0 0 $MPB] ring_y] - 2.5}]
+set centre_c [expr {($left_c + $right_c) / 2}]
+rect m5 [expr {$middle - 1.0}] [expr {$turn - 1.0}] [expr {$middle + 1.0}] $top
+rect m5 [expr {min($middle, $centre_c) - 1.0}] [expr {$turn - 1.0}] [expr {max($middle, $centre_c) + 1.0}] [expr {$turn + 1.0}]
+rect m5 [expr {$centre_c - 1.0}] $low_c [expr {$centre_c + 1.0}] [expr {$turn + 1.0}]
+
+# VDD on a metal 5 bar over the PMOS row, down onto MPB's and MPR's source plates
+set bar [expr {$row_y + [dict get [mos_geometry $pfet 0 0 $MPB] ring_y] + 1.0}]
+lassign $vdd_b bar_left low_b right_b -
+lassign $vdd_r left_r low_r bar_right -
+rect m5 $bar_left $low_b $right_b [expr {$bar + 3.0}]
+rect m5 $left_r $low_r $bar_right [expr {$bar + 3.0}]
+rect m5 $bar_left $bar $bar_right [expr {$bar + 3.0}]
 
 # capacitors: top plates on metal 4 stubs, bottom plates joined on metal 3
 set lanes_d [channel [expr {[dict get $lanes_c CODEB5] + 1.0}] {VSS VNREF VB VCAS VBUF}]
@@ -150,12 +215,13 @@ tie_resistor $rx bottom VSS $lanes_b 0.4
 tie_resistor $rx body VSS $lanes_b
 set edge [expr {$rx_x + [dict get $shape ring_x] + 1.5}]
 foreach net {IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5} {land $net [dict get $lanes_b $net] $edge}
-land IREP [dict get $lanes_c IREP] $edge
 draw_tracks
 
 # ports, in the schematic's order
-trunk_pin VDD
-trunk_pin VSS
+set middle [expr {($bar_left + $bar_right) / 2}]
+pin VDD m5 [expr {$middle - 1.0}] $bar [expr {$middle + 1.0}] [expr {$bar + 3.0}]
+lassign $vss_plate left low right high
+pin VSS m4 [expr {($left + $right) / 2 - 0.8}] $low [expr {($left + $right) / 2 + 0.8}] $high
 edge_pin IREF $lanes_b $edge
 foreach bit {0 1 2 3 4 5} {edge_pin CODE$bit $lanes_b $edge}
 trunk_pin CAL_EN
@@ -163,7 +229,8 @@ trunk_pin VB
 trunk_pin VCAS
 trunk_pin VNREF
 trunk_pin VBUF
-edge_pin IREP $lanes_c $edge
+lassign $irep_plate left low right high
+pin IREP m4 $left $low $right $high
 
 finish bias_dac
 quit -noprompt

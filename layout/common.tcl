@@ -30,14 +30,41 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a cut with both of its layers grown 0.06 um round it
+# A cut with both of its layers grown round it, 0.06 um (0.31 um for via 4).
+# Over a large rectangle Magic writes an array of cuts into the GDS. Its
+# resistance extraction takes one array as one node, so a long array is laid
+# in pieces at most 2.5 um long, a cut spacing apart, to spread the current
+# along it. A row of mcon stays whole, because its cuts come out too close.
 proc via {cut x1 y1 x2 y2} {
-    set layers [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
+    set layers [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $cut]
+    set grow [expr {$cut eq "via4" ? 0.31 : 0.06}]
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] left bottom right top
     foreach layer $layers {
-        rect $layer [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] \
-            [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
+        rect $layer [expr {$left - $grow}] [expr {$bottom - $grow}] [expr {$right + $grow}] [expr {$top + $grow}]
     }
-    rect $cut $x1 $y1 $x2 $y2
+    set gap [dict get {mcon 0.19 via1 0.17 via2 0.2 via3 0.2 via4 0.8} $cut]
+    set across [expr {$right - $left >= $top - $bottom}]
+    set start [expr {$across ? $left : $bottom}]
+    set length [expr {$across ? $right - $left : $top - $bottom}]
+    set pieces [expr {$cut eq "mcon" ? 1 : max(1, int(ceil(($length + $gap) / (2.5 + $gap))))}]
+    set step [expr {($length + $gap) / $pieces}]
+    for {set piece 0} {$piece < $pieces} {incr piece} {
+        set low [expr {$start + $piece * $step}]
+        set high [expr {$low + $step - $gap}]
+        if {$across} {
+            rect $cut $low $bottom $high $top
+        } else {
+            rect $cut $left $low $right $high
+        }
+    }
+}
+
+# cut arrays through every layer from one metal to another over one rectangle
+proc stack {from to x1 y1 x2 y2} {
+    set cuts {via1 via2 via3 via4}
+    foreach cut [lrange $cuts [expr {[string index $from 1] - 1}] [expr {[string index $to 1] - 2}]] {
+        via $cut $x1 $y1 $x2 $y2
+    }
 }
 
 # a square cut of the smallest size centred at x y
@@ -112,11 +139,11 @@ proc mos {name model x y size args} {
     return [mos_geometry $model $x $y $size]
 }
 
-# Metal 2 drain strap above the centre line and source strap below, across
-# every column and on to the x given, and metal 1 gate bars along both contact
-# rows, joined by a connector left of the guard ring. Returns the straps'
-# y spans and the connector's x span.
-proc wire_mos {geometry {drain_end {}} {source_end {}}} {
+# Metal 2 drain strap above the centre line and source strap below (the other
+# way round with flip), across every column and on to the x given, and metal 1
+# gate bars along both contact rows, joined by a connector left of the guard
+# ring. Returns the straps' y spans and the connector's x span.
+proc wire_mos {geometry {drain_end {}} {source_end {}} {flip 0} {reach 0.33}} {
     dict with geometry {}
     set first [expr {[lindex $columns 0] - 0.2}]
     set last [expr {[lindex $columns end] + 0.2}]
@@ -124,6 +151,7 @@ proc wire_mos {geometry {drain_end {}} {source_end {}}} {
     if {$source_end eq {}} {set source_end $last}
     set drain [list [expr {$y + 0.2}] [expr {$y + $half - 0.05}]]
     set source [list [expr {$y - $half + 0.05}] [expr {$y - 0.2}]]
+    if {$flip} {lassign [list $source $drain] drain source}
 
     set k 0
     foreach column $columns {
@@ -132,17 +160,43 @@ proc wire_mos {geometry {drain_end {}} {source_end {}}} {
     }
     rect m2 $first [lindex $drain 0] $drain_end [lindex $drain 1]
     rect m2 $first [lindex $source 0] $source_end [lindex $source 1]
-    return [dict create drain $drain source $source gate [wire_gate $geometry]]
+    return [dict create drain $drain source $source gate [wire_gate $geometry $reach]]
 }
 
-proc wire_gate {geometry} {
+# A reach under 0.25 um keeps the bars 0.14 um clear of metal 1 on the
+# guard ring's top and bottom sides (viagt, viagb).
+proc wire_gate {geometry {reach 0.33}} {
     dict with geometry {}
     set left [expr {$x - $ring_x - 0.55}]
     set right [expr {[lindex $gates end] + $patch}]
-    rect m1 $left [expr {$top - 0.115}] $right [expr {$top + 0.33}]
-    rect m1 $left [expr {$bottom + 0.115}] $right [expr {$bottom - 0.33}]
-    rect m1 $left [expr {$bottom - 0.33}] [expr {$left + 0.3}] [expr {$top + 0.33}]
+    rect m1 $left [expr {$top - 0.115}] $right [expr {$top + $reach}]
+    rect m1 $left [expr {$bottom + 0.115}] $right [expr {$bottom - $reach}]
+    rect m1 $left [expr {$bottom - $reach}] [expr {$left + 0.3}] [expr {$top + $reach}]
     return [list $left [expr {$left + 0.3}]]
+}
+
+# Below L 0.26 um the generator contacts each finger at one end only. A poly
+# bar along both contact rows, with a contact on every inner finger, reaches
+# each finger from both ends and cuts its gate poly to a quarter. The end
+# fingers keep their own single contact, because a dummy's contact head may
+# stand 0.48 um away.
+proc comb {geometry} {
+    dict with geometry {}
+    # a matched transistor keeps the columns right of each of its gates
+    if {![info exists gates]} {set gates [lmap column $columns {expr {$column - $pitch / 2}}]}
+    foreach row [list $top $bottom] {
+        set outward [expr {$row > $y ? 1 : -1}]
+        set first [expr {[lindex $gates 0] - 0.09}]
+        set last [expr {[lindex $gates end] + 0.09}]
+        rect poly $first [expr {$row - 0.165}] $last [expr {$row + 0.165}]
+        rect li $first [expr {$row - 0.085}] $last [expr {$row + 0.085}]
+        rect m1 $first [expr {$row - 0.115 * $outward}] $last [expr {$row + 0.33 * $outward}]
+        foreach gate [lrange $gates 1 end-1] {
+            foreach layer {pc mcon} {
+                rect $layer [expr {$gate - 0.085}] [expr {$row - 0.085}] [expr {$gate + 0.085}] [expr {$row + 0.085}]
+            }
+        }
+    }
 }
 
 # A single finger under 1 um wide leaves no room for straps. Its drain rises
@@ -491,4 +545,78 @@ proc mim {name x y size top bottom lanes} {
     rect m3 [expr {$at - 0.22}] $track [expr {$at + 0.22}] [expr {$y - $reach + 0.3}]
     cut via3 $at $track
     land $bottom $track $at
+}
+
+# Every metal from one layer to another over one rectangle, joined by cut
+# arrays inset so that each metal is exactly the rectangle. Magic's
+# resistance extraction lumps one array into one node, so the cuts are laid
+# as arrays at most 2 um long along the rectangle's length, which keeps the
+# vertical current spread along it. Via 4 needs the rectangle at least 1.8 um
+# across.
+proc plate {from to x1 y1 x2 y2} {
+    set metals {m1 m2 m3 m4 m5}
+    set first [lsearch $metals $from]
+    set last [lsearch $metals $to]
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] left bottom right top
+    foreach layer [lrange $metals $first $last] {rect $layer $left $bottom $right $top}
+    set across [expr {$right - $left >= $top - $bottom}]
+    set length [expr {$across ? $right - $left : $top - $bottom}]
+    set pieces [expr {max(1, int(ceil(($length - 0.5) / 2.5)))}]
+    set step [expr {$length / double($pieces)}]
+    foreach cut [lrange {via1 via2 via3 via4} $first [expr {$last - 1}]] {
+        set inset [expr {$cut eq "via4" ? 0.31 : 0.06}]
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set low [expr {($across ? $left : $bottom) + $piece * $step + ($piece ? 0.25 : $inset)}]
+            set high [expr {($across ? $left : $bottom) + ($piece + 1) * $step - ($piece < $pieces - 1 ? 0.25 : $inset)}]
+            if {$across} {
+                via $cut $low [expr {$bottom + $inset}] $high [expr {$top - $inset}]
+            } else {
+                via $cut [expr {$left + $inset}] $low [expr {$right - $inset}] $high
+            }
+        }
+    }
+}
+
+# Via 2 arrays from a wired transistor's strap (drain or source) up to metal 3,
+# between its first and last columns. Returns the x span of the metal 3.
+proc strap_up {geometry wires terminal} {
+    set columns [dict get $geometry columns]
+    lassign [dict get $wires $terminal] low high
+    set left [expr {[lindex $columns 0] + 0.2}]
+    set right [expr {[lindex $columns end] - 0.2}]
+    via via2 $left [expr {$low + 0.08}] $right [expr {$high - 0.08}]
+    return [list [expr {$left - 0.06}] [expr {$right + 0.06}]]
+}
+
+# guard ring tied to the source strap along its right-hand side, for a body
+# on the source net
+proc ring_to_source {geometry wires} {
+    dict with geometry {}
+    set ring [expr {$x + $ring_x}]
+    lassign [dict get $wires source] low high
+    via mcon [expr {$ring - 0.085}] [expr {$y - $half + 0.1}] [expr {$ring + 0.085}] [expr {$y + $half - 0.1}]
+    column_via $ring $low $high
+    rect m2 [lindex $columns end] $low [expr {$ring + 0.19}] $high
+}
+
+# Via 1 and via 2 arrays over a resistor's top or bottom end, up to metal 3.
+# The arrays keep margin from the end's inner edge, so that a tie on the guard
+# ring at mid height clears them. Returns the y span of the metal 3.
+proc end_up {geometry end {margin 0}} {
+    lassign [dict get $geometry $end] left bottom right top
+    if {$end eq "top"} {
+        set bottom [expr {$bottom + $margin}]
+    } else {
+        set top [expr {$top - $margin}]
+    }
+    via via1 $left $bottom $right $top
+    via via2 $left $bottom $right $top
+    return [list [expr {$bottom - 0.06}] [expr {$top + 0.06}]]
+}
+
+# a stack of single cuts from metal 1 on a guard ring at x y up to metal 4,
+# with metal 3 enough for its minimum area
+proc ring_tap {x y} {
+    stack m1 m4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
 }

@@ -9,6 +9,12 @@ FETS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8", "nlvt": "nfet_01v8_lvt", "plvt
 RESISTORS = {"r1": "res_high_po_1p41", "r5": "res_high_po_5p73"}
 
 
+# repeated units as one vector instance, which xschem writes out one by one, because the
+# kit's resistors ignore m
+def vector(name, count):
+    return name if count == 1 else f"{name}[{count - 1}:0]"
+
+
 class Sheet:
     def __init__(self, ports):
         self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -40,11 +46,11 @@ class Sheet:
         self.row += 1
         return x, y
 
-    def mos(self, kind, name, drain, gate, source, body, width, length, fingers=1, note=None):
+    def mos(self, kind, name, drain, gate, source, body, width, length, fingers=1, note=None, count=1):
         x, y = self.place()
         model = FETS[kind]
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} W={width} "
-                          f"nf={fingers} mult=1\n{FET} model={model} spiceprefix=X}}")
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={vector(name, count)} L={length} "
+                          f"W={width} nf={fingers} mult=1\n{FET} model={model} spiceprefix=X}}")
         top, bottom = (drain, source) if kind[0] == "n" else (source, drain)
         self.lab(gate, x - 20, y)
         self.lab(top, x + 20, y - 30)
@@ -53,11 +59,11 @@ class Sheet:
         if note:
             self.text(note, x + 60, y - 10)
 
-    def resistor(self, kind, name, top, bottom, length, note=None):
+    def resistor(self, kind, name, top, bottom, length, note=None, count=1):
         x, y = self.place()
         model = RESISTORS[kind]
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} model={model} "
-                          f"spiceprefix=X mult=1}}")
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={vector(name, count)} L={length} "
+                          f"model={model} spiceprefix=X mult=1}}")
         self.lab(top, x, y - 30)
         self.lab(bottom, x, y + 30)
         self.lab("VSS", x - 20, y)
@@ -83,8 +89,8 @@ def lna_core():
 
     sheet.group("input stage")
     sheet.capacitor("CIN", "RFIN", "G", 30, 30, 28, "50 pF; its corner with the 50 ohm match sits at 64 MHz, so the MIM spread barely moves the band")
-    sheet.mos("nfet", "M1", "X", "G", "VSS", "VSS", 640, 0.18, 80,
-              "110 mS at 9 mA; 8 um fingers, shared with MR and the replica legs")
+    sheet.mos("nfet", "M1", "X", "G", "VSS", "VSS", 640, 0.18, 160,
+              "110 mS at 9 mA; 4 um fingers, shared with MR and the replica legs: the best gm at 9 mA whose gate poly stays near 3.3 ohm")
     sheet.mos("nfet", "M2", "OUT1", "VCAS", "X", "VSS", 480, 0.15, 64,
               "2.9 mA from the servo; wide, gm 43 mS against 4 mS at X")
     sheet.resistor("r5", "RL1", "VDD", "OUT1", 2.4, "RL is two units, 104 ohm; each replica load is the same pair")
@@ -130,7 +136,17 @@ def lna_core():
     sheet.mos("pfet", "ML1", "O1", "O1", "VDD", "VDD", 16, 2, 4)
     sheet.mos("pfet", "ML2", "CTL", "O1", "VDD", "VDD", 16, 2, 4)
     sheet.capacitor("CC", "CTL", "VSS", 30, 30, 20, "dominant pole; returns to VSS so the bleed starts off")
+
+    decoupling(sheet, 20)
     sheet.write("lna_core")
+
+
+def decoupling(sheet, units):
+    sheet.group("supply decoupling")
+    sheet.resistor("r5", "RCD", "VDD", "DK", 0.6, "two 107 ohm units a cap, 2.2 ohm in all, damp the package VDD wire to a Q near 1",
+                   count=2 * units)
+    sheet.mos("nfet", "MCD", "VSS", "DK", "VSS", "VSS", 120, 8, 4,
+              "7.6 pF each, 182 pF with the buffer's, resonance with the 1 nH wire at 380 MHz", count=units)
 
 
 def rf_buffer():
@@ -139,6 +155,8 @@ def rf_buffer():
     sheet.mos("nfet", "MF", "VDD", "OUT1", "RFOUT", "RFOUT", 200, 0.25, 20,
               "own p-well over deep n-well, body on source; the well junction is a wire load in the top")
     sheet.mos("nfet", "MS", "RFOUT", "VBUF", "VSS", "VSS", 300, 0.5, 30, "5 mA sink")
+
+    decoupling(sheet, 4)
     sheet.write("rf_buffer")
 
 
@@ -187,7 +205,7 @@ def bias_dac():
     sheet.mos("pfet", "MPB", "PB", "SUM", "VDD", "VDD", 400, 0.5, 40, "five times the dac sum")
     sheet.mos("pfet", "MPBS", "VB", "VSS", "PB", "VDD", 160, 0.15, 16, "always on, matches the replica's switch")
     sheet.mos("nfet", "MRC", "VB", "VCAS", "XR", "VSS", 80, 0.15, 8)
-    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 64, 0.18, 8, "eight fingers of M1, 1:10; large for matching against the replica")
+    sheet.mos("nfet", "MR", "XR", "VB", "VSS", "VSS", 64, 0.18, 16, "16 fingers of M1, 1:10; large for matching against the replica")
     sheet.capacitor("CVB", "VB", "VSS", 30, 30, 1)
     sheet.mos("pfet", "MPR", "RP", "SUM", "VDD", "VDD", 400, 0.5, 40, "the replica's copy of MPB")
     sheet.mos("pfet", "MPRS", "IREP", "ENB", "RP", "VDD", 160, 0.15, 16)
@@ -217,7 +235,7 @@ def gm_replica():
     sheet.mos("nfet", "MIN", "ENB", "CAL_EN", "VSS", "VSS", 0.5, 0.15)
     sheet.mos("pfet", "MIP", "ENB", "CAL_EN", "VDD", "VDD", 1, 0.15)
     sheet.mos("nfet", "MRRC", "IREP", "VCAS", "XRR", "VSS", 80, 0.15, 8, "copies of the dac's MRC and MR")
-    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 64, 0.18, 8)
+    sheet.mos("nfet", "MRR", "XRR", "IREP", "VSS", "VSS", 64, 0.18, 16)
     sheet.mos("nfet", "MOFF", "IREP", "ENB", "VSS", "VSS", 1, 0.15, 1, "legs off after calibration")
 
     sheet.group("delta chain")
@@ -233,8 +251,8 @@ def gm_replica():
     sheet.mos("nfet", "MDS", "DS", "CAL_EN", "VSS", "VSS", 4, 0.15)
 
     sheet.group("legs")
-    sheet.mos("nfet", "MLA", "XA", "VGA", "VSS", "VSS", 160, 0.18, 20, "a quarter of M1, same fingers")
-    sheet.mos("nfet", "MLB", "XB", "VGB", "VSS", "VSS", 160, 0.18, 20)
+    sheet.mos("nfet", "MLA", "XA", "VGA", "VSS", "VSS", 160, 0.18, 40, "a quarter of M1, same fingers")
+    sheet.mos("nfet", "MLB", "XB", "VGB", "VSS", "VSS", 160, 0.18, 40)
     sheet.mos("nfet", "MCA", "DA", "VCAS", "XA", "VSS", 192, 0.15, 24)
     sheet.mos("nfet", "MCB", "DB", "VCAS", "XB", "VSS", 192, 0.15, 24)
     for leg in "AB":
@@ -245,10 +263,10 @@ def gm_replica():
     sheet.group("threshold")
     for unit in range(1, 5):
         sheet.resistor("r1", f"RK{unit}", "DB" if unit == 1 else f"K{unit - 1}", "VRP" if unit == 4 else f"K{unit}",
-                       17.3, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
+                       17.5, "K is the ratio of RK to RD times the current ratio" if unit == 1 else None)
     for unit in range(1, 5):
         sheet.resistor("r1", f"RN{unit}", "DA" if unit == 1 else f"N{unit - 1}", "VRN" if unit == 4 else f"N{unit}",
-                       17.3)
+                       17.5)
     sheet.capacitor("CKP", "VRP", "VSS", 10, 10, 1, "holds the comparator's kickback under a tenth of an LSB")
     sheet.capacitor("CKN", "VRN", "VSS", 10, 10, 1)
     sheet.mos("nfet", "MTH", "VRP", "VNREF", "TS", "VSS", 8, 8, 1)

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 720 -880 0 0 {name=l18 lab=IREP}
 C {devices/lab_pin.sym} 720 -820 0 0 {name=l19 lab=XRR}
 C {devices/lab_pin.sym} 720 -850 0 0 {name=l20 lab=VSS}
 T {copies of the dac's MRC and MR} 760 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=64 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MRR L=0.18 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1420 20 0 0 {name=l60 lab=DS}
 C {devices/lab_pin.sym} 1420 80 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1420 50 0 0 {name=l62 lab=VSS}
 T {legs} 2100 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -1150 0 0 {name=MLA L=0.18 W=160 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1150 0 0 {name=MLA L=0.18 W=160 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 2120 -1180 0 0 {name=l64 lab=XA}
 C {devices/lab_pin.sym} 2120 -1120 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2120 -1150 0 0 {name=l66 lab=VSS}
 T {a quarter of M1, same fingers} 2160 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -1000 0 0 {name=MLB L=0.18 W=160 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1000 0 0 {name=MLB L=0.18 W=160 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,36 +177,36 @@ C {devices/lab_pin.sym} 2100 -130 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l89 lab=DB}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l90 lab=VSS}
 T {threshold} 2800 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1150 0 0 {name=RK1 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1180 0 0 {name=l91 lab=DB}
 C {devices/lab_pin.sym} 2800 -1120 0 0 {name=l92 lab=K1}
 C {devices/lab_pin.sym} 2780 -1150 0 0 {name=l93 lab=VSS}
 T {K is the ratio of RK to RD times the current ratio} 2840 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -1000 0 0 {name=RK2 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -1030 0 0 {name=l94 lab=K1}
 C {devices/lab_pin.sym} 2800 -970 0 0 {name=l95 lab=K2}
 C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -850 0 0 {name=RK3 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -880 0 0 {name=l97 lab=K2}
 C {devices/lab_pin.sym} 2800 -820 0 0 {name=l98 lab=K3}
 C {devices/lab_pin.sym} 2780 -850 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -700 0 0 {name=RK4 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -730 0 0 {name=l100 lab=K3}
 C {devices/lab_pin.sym} 2800 -670 0 0 {name=l101 lab=VRP}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RN1 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -580 0 0 {name=l103 lab=DA}
 C {devices/lab_pin.sym} 2800 -520 0 0 {name=l104 lab=N1}
 C {devices/lab_pin.sym} 2780 -550 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -400 0 0 {name=RN2 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l106 lab=N1}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l107 lab=N2}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -250 0 0 {name=RN3 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -280 0 0 {name=l109 lab=N2}
 C {devices/lab_pin.sym} 2800 -220 0 0 {name=l110 lab=N3}
 C {devices/lab_pin.sym} 2780 -250 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=17.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -100 0 0 {name=RN4 L=17.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 -130 0 0 {name=l112 lab=N3}
 C {devices/lab_pin.sym} 2800 -70 0 0 {name=l113 lab=VRN}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l114 lab=VSS}

@@ -17,7 +17,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -1150 0 0 {name=CIN model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 700 -1180 0 0 {name=l8 lab=RFIN}
 C {devices/lab_pin.sym} 700 -1120 0 0 {name=l9 lab=G}
 T {50 pF; its corner with the 50 ohm match sits at 64 MHz, so the MIM spread barely moves the band} 740 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -1000 0 0 {name=M1 L=0.18 W=640 nf=80 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -1000 0 0 {name=M1 L=0.18 W=640 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 680 -1000 0 0 {name=l10 lab=G}
 C {devices/lab_pin.sym} 720 -1030 0 0 {name=l11 lab=X}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l13 lab=VSS}
-T {110 mS at 9 mA; 8 um fingers, shared with MR and the replica legs} 760 -1010 0 0 0.2 0.2 {}
+T {110 mS at 9 mA; 4 um fingers, shared with MR and the replica legs: the best gm at 9 mA whose gate poly stays near 3.3 ohm} 760 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -850 0 0 {name=M2 L=0.15 W=480 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,3 +251,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 350 0 0 {name=CC model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 3500 320 0 0 {name=l137 lab=CTL}
 C {devices/lab_pin.sym} 3500 380 0 0 {name=l138 lab=VSS}
 T {dominant pole; returns to VSS so the bleed starts off} 3540 340 0 0 0.2 0.2 {}
+T {supply decoupling} 4200 -1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4200 -1150 0 0 {name=RCD[39:0] L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 -1180 0 0 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 4200 -1120 0 0 {name=l140 lab=DK}
+C {devices/lab_pin.sym} 4180 -1150 0 0 {name=l141 lab=VSS}
+T {two 107 ohm units a cap, 2.2 ohm in all, damp the package VDD wire to a Q near 1} 4240 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -1000 0 0 {name=MCD[19:0] L=8 W=120 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4180 -1000 0 0 {name=l142 lab=DK}
+C {devices/lab_pin.sym} 4220 -1030 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 4220 -970 0 0 {name=l144 lab=VSS}
+C {devices/lab_pin.sym} 4220 -1000 0 0 {name=l145 lab=VSS}
+T {7.6 pF each, 182 pF with the buffer's, resonance with the 1 nH wire at 380 MHz} 4260 -1010 0 0 0.2 0.2 {}

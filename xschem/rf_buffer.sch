@@ -29,3 +29,18 @@ C {devices/lab_pin.sym} 720 -1030 0 0 {name=l11 lab=RFOUT}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l13 lab=VSS}
 T {5 mA sink} 760 -1010 0 0 0.2 0.2 {}
+T {supply decoupling} 1400 -1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -1150 0 0 {name=RCD[7:0] L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -1180 0 0 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 1400 -1120 0 0 {name=l15 lab=DK}
+C {devices/lab_pin.sym} 1380 -1150 0 0 {name=l16 lab=VSS}
+T {two 107 ohm units a cap, 2.2 ohm in all, damp the package VDD wire to a Q near 1} 1440 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1000 0 0 {name=MCD[3:0] L=8 W=120 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l17 lab=DK}
+C {devices/lab_pin.sym} 1420 -1030 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1420 -970 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1420 -1000 0 0 {name=l20 lab=VSS}
+T {7.6 pF each, 182 pF with the buffer's, resonance with the 1 nH wire at 380 MHz} 1460 -1010 0 0 0.2 0.2 {}

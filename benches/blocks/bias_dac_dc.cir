@@ -1,6 +1,6 @@
 bias_dac current into the VB diode at code 19
-* IREF is 20 uA into the pin and CAL_EN is low. A bench-side copy of two of
-* MR's eight fingers under two of MRC's, driven from VB and VCAS, carries a
+* IREF is 20 uA into the pin and CAL_EN is low. A bench-side copy of four of
+* MR's 16 fingers under two of MRC's, driven from VB and VCAS, carries a
 * quarter of the VB diode's current. IREP feeds a copy of the replica's bias
 * diode.
 
@@ -17,9 +17,9 @@ ven EN 0 0
 
 vmeter VDD DC 0
 xcascode DC VCAS XC 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2
-xcopy XC VB 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=16 nf=2
+xcopy XC VB 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=16 nf=4
 xrepc IREP VCAS XRR 0 sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8
-xrep XRR IREP 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=64 nf=8
+xrep XRR IREP 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=64 nf=16
 
 .control
 op
