@@ -83,6 +83,7 @@ flow:
 .PHONY: crossings
 crossings: all
 	signoff run crossings/siblna_crossings.toml
+	signoff run crossings/siblna_iref.toml
 
 # one bench at one corner while designing, e.g. make bench BENCH=gain_drift CORNER=slow
 .PHONY: bench

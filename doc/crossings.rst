@@ -66,3 +66,34 @@ The run below was made on 2026-12-24 from commit b566a95. Its last line was ``SI
      - 4.09
 
 Two earlier runs of the same configuration missed. At ss, 1.71 V and 85 C with high resistors, both bleed devices were 15 mV into triode at code 63, and the search there ended 4 LSB low because the logic's input bridges stepped the sequencer twice on some clock edges. Both were mended in the circuit and the bridges, and the design notes give the causes. The margins they left are kept as the project's rows ``bleed_margin`` and ``search_error`` at the sign-off corners and here.
+
+IREF tolerance
+--------------
+
+The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range. It was run once by make crossings on 2026-12-24 from commit 7476f34, on the schematics with the package, and its last line was ``SIGNOFF PASS siblna_iref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - IREF
+     - Code found and sweep reference
+     - Gain after trim, lowest to highest in band (dB)
+   * - ff, 1.89 V, -30 C, high R and C
+     - 18 uA
+     - 6 and 6
+     - 16.25 to 16.36
+   * - ff, 1.89 V, -30 C, high R and C
+     - 22 uA
+     - 1 and 1
+     - 16.14 to 16.25
+   * - ff, 1.71 V, 85 C, low R and C
+     - 18 uA
+     - 40 and 40
+     - 15.64 to 15.76
+   * - ff, 1.71 V, 85 C, low R and C
+     - 22 uA
+     - 26 and 26
+     - 15.66 to 15.75
+
+The calibration absorbs IREF within 10% of 20 uA at both ends: the low end keeps one code in hand at 22 uA, and the high end 23 codes at 18 uA. The four crossings of the earlier run were not run again with the package.

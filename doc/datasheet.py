@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from siblna_meas.noise import band_noise_figure_db  # noqa: E402
-from siblna_meas.rf import BAND, gain_db, network, s_from_ngspice  # noqa: E402
+from siblna_meas.rf import BAND, across_load, gain_db, network, s_from_ngspice  # noqa: E402
 from siblna_meas.spice import SpiceError, figures, read_raw  # noqa: E402
 
 CONFIG = ROOT / "signoff/siblna.toml"
@@ -169,9 +169,9 @@ def raw(folder, name, vectors):
 
 
 def gain_curve(folder, name):
-    vectors = raw(folder, name, ["frequency", "v(rfin)", "v(rfout)"])
+    vectors = raw(folder, name, ["frequency", "v(rfin)", "v(rfout)", "v(vss)"])
     frequency = np.real(vectors["frequency"])
-    return frequency, 20 * np.log10(np.abs(vectors["v(rfout)"] / vectors["v(rfin)"]))
+    return frequency, 20 * np.log10(np.abs(across_load(vectors) / vectors["v(rfin)"]))
 
 
 def sample_wheres(values, row):
@@ -255,8 +255,8 @@ def gain_lines(values, run, drawn):
     for where in wheres:
         folder = run_folder(run, "gain", where)
         codes[where] = logged_figure(folder, "code")
-        vectors = raw(folder, "gain_untrimmed.raw", ["frequency", "v(rfin)", "v(rfout)"])
-        lowest[where], highest[where] = gain_db(vectors["frequency"], vectors["v(rfout)"], vectors["v(rfin)"])
+        vectors = raw(folder, "gain_untrimmed.raw", ["frequency", "v(rfin)", "v(rfout)", "v(vss)"])
+        lowest[where], highest[where] = gain_db(vectors["frequency"], across_load(vectors), vectors["v(rfin)"])
 
     samples = wheres[len(CORNERS):]
     source = source_of(run, "gain", wheres, drawn)

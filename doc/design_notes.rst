@@ -106,3 +106,35 @@ Compression points overwritten
 
 Linearity check timed out under load
    A first run of ``make linearity-check`` on the extracted cells, started at low priority beside a CI run, had its search exceed the bench's 900 s limit at every corner. It was run again on an otherwise idle machine, where the search takes about two minutes. The limit is unchanged.
+
+The notes below were met while drawing the cells for their currents, adding the package and the decoupling, and proving the wiring on each cell's RC extraction. Their figures come from ``signoff sim`` runs of single benches on the schematics, from ngspice decks of single devices under the corner headers that signoff writes, and from ``signoff extract`` with ``parasitics = "rc"``, made while each failure stood and not kept.
+
+M1 in 2 um fingers lost 9% of its gm
+   M1 first went to 320 fingers of 2 um, which puts its gate poly near 1 ohm. In the kit's continuous model M1 then gave 104 mS at 9.5 mA and tt against 114 mS in 8 um fingers (112 mS in 4 um, 107 mS in 3.2 um), and the trimmed gain fell 0.3 dB at tt and 0.85 dB at fast, to 14.86 dB. M1, MR, MRR and the replica legs are now in 4 um fingers, whose poly is about 2.2 ohm by hand.
+
+Decoupling resistors read as one
+   The decoupling was first typed out as one resistor instance with ``mult=40``. The kit's ``res_high_po`` subcircuits ignore ``m`` (a test gave 106.7 ohm for one unit and for two), so the whole bank was a single 107 ohm damper and the supply impedance still rose to 60 ohm at 10 GHz. Repeated units are now vector instances, which xschem writes out one by one; the MOS capacitors, which honour ``m``, follow the same form. The supply impedance seen through the package now peaks at 3.8 ohm near 380 MHz and settles at 2.2 ohm.
+
+Solver notes inside the noise printout
+   With the package in place the noise bench's second noise analysis needed gmin stepping, and its note landed inside the device printout of the first, which the measurement refuses. The band sweep now runs before the single point, so no analysis follows the printout. A first try of that order wrote the band's file from the integrated plot, because ngspice leaves the integral current after a swept noise analysis; the deck now selects the spectrum plot before writing.
+
+Decoupling capacitors too far from a tap
+   Each decoupling capacitor of four 30 um fingers failed Magic's rule that n-diffusion lie within 15 um of a tap (LU.2) in its middle column. Each is now drawn as two halves of two fingers, which LVS merges.
+
+Contact arrays lumped into one extraction node
+   Magic's resistance extraction joined a long via array into one node, which made the left replica leg 25% worse than the right. The ``plate`` proc lays its cuts in arrays at most 2.5 um long, so that the extraction spreads the current, and the legs now agree within 0.1%.
+
+Core gain lost to a lumped cut array
+   With M1 in 4 um fingers the RC extraction gave M1's source 1.35 ohm of wiring, worse than before the straps were widened. Magic's resistance extraction takes one contact area as one node, so a via 2 array 79 um long along the source strap led every finger's current to one point. ``via`` now lays long arrays in pieces at most 2.5 um long, and the wiring fell to 0.06 ohm. A row of mcon split that way broke the mcon spacing, so mcon rows stay whole.
+
+Core gain lost to body resistance
+   On the RC extraction the core's gain stays 0.9 dB under the schematic at tt and its noise figure 0.8 dB over it, with every wiring budget met. Shorting all of VSS's resistors in the netlist recovers 0.57 dB and VDD's 0.27 dB. Magic extracts the body of each finger through the p-well, or the n-well of the bleed devices, to a guard ring tied to metal on one side, some kohm per finger. A tap stripe under M1's guard ring, tied to the bus at every gate link, recovered 0.63 dB. The rows stay pending until M1's upper side and the bleed wells are tapped as well.
+
+Wide metal at the gate feed
+   The first gate feed strips were 4 um wide and joined the gate row into wide metal 2, which needs more spacing (met2.3b), and the sheets made wide metal 3. The strips are 2.8 um with 0.4 um gaps.
+
+Input match lost to the feedback path
+   A first drawing put about 80 ohm on F and ran OUT1 and F side by side, and S11 read -7.2 dB on the RC extraction. RF and RB now sit beside CF, and OUT1 reaches RF on metal 5.
+
+Power-up transient past the time limit
+   In the clean-clone CI run of the package and decoupling, the top bench's transient on the extracted cells reached 6.49 of its 7.25 us in the 900 s that the bench allowed ngspice, on a machine that a crossings run shared. All three corners stood near 6.5 us. The top and power benches now give ngspice 1740 s, inside the bench's 30 minutes. Shortening the run itself is the lasting fix.

@@ -132,3 +132,43 @@ The first landed schematic was read again with short runs of its benches, and ei
      - medium
      - The reference comes from the clocked comparator, one transient with the 64 codes held two periods each. Running it also showed the DAC's switched units kicking VNREF, which left the search 2 LSB off, so each bit's current is now steered to VDD when off, and the replica outputs carry small capacitors against the comparator's kickback.
      - search bench, ``reference`` from CMP; search_error: search and reference agree (12, 5 and 24 at tt, slow and fast), error 0 LSB
+
+Review of the drawn cells
+-------------------------
+
+The four drawn cells were read again on their RC extraction, with every bench on an ideal ground, and five faults were found (F9 to F13). The figures below come from ``signoff run`` of each cell's own configuration and from ``benches/blocks/wiring.py`` on each cell's RC extraction at 85 C, both at the commit that adds this table; the whole-circuit figures come from ``signoff sim signoff/siblna.toml`` runs of single benches at that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F9
+     - M1's sources reached VSS through one 0.44 um metal 4 track and single-cut risers, 51 ohm by RC extraction, so the core current fell to 1.7 mA.
+     - high
+     - M1's source strap is cut up to a metal 3 sheet along its whole length and drops onto an 8 um VSS bus on metal 3, 4 and 5 with the VSS port over M1. Long cut arrays are laid in 2.5 um pieces, because Magic takes one array as one node. Every heavy net of the four cells is drawn for its current.
+     - lna_core's row ``wiring_m1_source`` (at most 0.3 ohm): 0.060 ohm of wiring at 85 C, 0.378 ohm with M1's own contacts; the wiring table of ``doc/layout.rst``
+   * - F10
+     - The gate path from CIN to M1 was 55 to 74 ohm, plus about 11 ohm of gate poly, and the noise figure rose to 6.05 dB.
+     - high
+     - CIN and CF lie under the VSS bus with their plates on G joined into one metal 3 sheet, which reaches M1's lower gate row on metal 2 strips and the upper row on metal 4 links. M1 is in 4 um fingers, and a poly comb contacts every inner finger at both ends, so its poly is 1.06 ohm by hand.
+     - ``wiring_gate_path`` (at most 4 ohm): 1.74 ohm; ``core_nf_*`` on the RC extraction, which stand in ``signoff/pending`` (4.32 dB at tt against 3.71 dB, from body resistance, not from the gate path)
+   * - F11
+     - RL's wiring (65 and 43 ohm) and the replica loads' (40 and 15 ohm) differed, and the bleed dropped about 0.8 V at code 63.
+     - high
+     - RL sits over M2 on the cell's edge, joined by metal 3, with its upper ends on the VDD bus. The replica's loads sit over their own cascodes, drawn alike for A and B. The bleed runs on metal 3 sheets the full width of the rows.
+     - ``wiring_rl_drain``, ``wiring_rl_vdd`` (at most 1 ohm) and ``wiring_bleed`` (at most 20 mV): 0.081 ohm, 0 ohm and 9.5 mV; replica loads 0.286 ohm for A and B alike
+   * - F12
+     - siblna had no decoupling and every bench an ideal ground; with 1 nH on VDD and VSS K fell to -0.40.
+     - high
+     - ``spice/package.spice`` (1 nH and 0.1 ohm on VDD, 0.2 nH and 0.05 ohm on VSS, 1 nH and a 0.2 pF pad on RFIN) in the top, trim, gain, s11, nf, stability, power, search and gain_drift benches. 182 pF of MOS decoupling in 24 units, each damped by two 107 ohm resistors, puts the supply resonance near 380 MHz with a peak of 3.8 ohm. The stability bench's output port sits on the die's VSS behind a bias tee with a 1 kohm feed. The model bench stays on an ideal supply, and its model carries no package.
+     - stability with the package: K at least 6.09 (slow), 6.29 (tt), 6.64 (fast) on the schematics; gain, s11, nf, top and power with the package
+   * - F13
+     - The model fits RF and CF as one series pair and folds the X-to-G coupling into it, which accounts for 0.63 dB of its IIP3 optimism.
+     - medium
+     - Not fixed here. The model's feedback branch is the next piece of work.
+     - model_gain_agreement, ``make linearity-check``

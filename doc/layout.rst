@@ -20,7 +20,11 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
    * - ``rect LAYER x1 y1 x2 y2``
      - paint one rectangle
    * - ``via CUT x1 y1 x2 y2``
-     - a cut (``mcon``, ``via1``, ``via2``, ``via3``) with both of its layers 0.06 um larger all round
+     - a cut (``mcon``, ``via1`` to ``via4``) with both of its layers 0.06 um larger all round (0.31 um for via 4); over a large rectangle Magic writes an array of cuts
+   * - ``stack FROM TO x1 y1 x2 y2``
+     - cut arrays through every layer between two metals over one rectangle
+   * - ``plate FROM TO x1 y1 x2 y2``
+     - every metal between two layers exactly over one rectangle, joined by cut arrays at most 2 um long along it
    * - ``cut CUT x y``
      - the same cut at its smallest size, centred at x y
    * - ``column_via x low high``
@@ -33,8 +37,16 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - a transistor from ``{W .. L .. nf ..}``; returns ``mos_geometry``
    * - ``mos_geometry MODEL x y SIZE``
      - diffusion columns (even ones drains), gate centres, gate contact rows, guard ring centre lines
-   * - ``wire_mos GEOMETRY DRAIN_END SOURCE_END``
-     - metal 2 drain strap above the centre line and source strap below, gate bars along both contact rows joined left of the guard ring
+   * - ``wire_mos GEOMETRY DRAIN_END SOURCE_END [FLIP]``
+     - metal 2 drain strap above the centre line and source strap below (drains below with ``FLIP``), gate bars along both contact rows joined left of the guard ring
+   * - ``strap_up GEOMETRY WIRES TERMINAL``
+     - a via 2 array from a wired transistor's drain or source strap up to metal 3, kept 0.2 um inside the outer columns
+   * - ``ring_to_source GEOMETRY WIRES``
+     - the guard ring tied to the source strap along its right-hand side, for a body on the source net
+   * - ``end_up GEOMETRY END [MARGIN]``
+     - via 1 and via 2 arrays over a resistor's end, up to metal 3
+   * - ``ring_tap x y``
+     - single cuts from metal 1 on a guard ring up to metal 4
    * - ``wire_narrow GEOMETRY X``
      - a single finger under 1 um wide: its drain on a metal 2 stub up past the guard ring, its source on one down past it and right to x
    * - ``resistor``, ``res_geometry``
@@ -63,7 +75,11 @@ The routed cells (bias_dac, gm_replica, lna_core) share one scheme. Inside a dev
 rf_buffer
 ---------
 
-The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. OUT1 enters on metal 1 from the left, across the n-well ring, onto MF's gate connector. A 3 um metal 2 spine joins MF's source strap to MS's drain strap.
+The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. OUT1 enters on metal 1 from the left, across the n-well ring, onto MF's gate connector. A metal 2 spine as wide as MF's fingers (10.4 um) joins MF's source strap to MS's drain strap.
+
+A VSS bus (metal 2 to 4, 4 um) runs along the foot of the cell and a VDD bus (metal 2 to 4) along its top. MS's source strap continues on metal 2 through its guard ring into the VSS bus, with metals 3 and 4 stacked over the strap and the bus, so the sink returns to the VSS port straight below it. MF's drain strap is stacked on metals 2 to 4 up into the VDD bus. The supply decoupling lies in a row right of the buffer, between the two buses. Each MCD unit is drawn as two halves of two 30 um fingers side by side, because the middle column of four such fingers lies more than 15 um from any tap (LU.2), so the row holds eight halves. Every column of a half is on one metal 2 plate, which runs down into the VSS bus. Each half's gate bar rises on metal 1 into the lower end of one RCD unit above it, and the eight lower ends are joined on metal 2 (DK). The upper ends lie under the VDD bus. The RCD units have no guard ring of their own and sit on the capacitors' tapped substrate.
+
+Both guard rings carry metal 1 on their top, bottom and right-hand sides, joined by metal 1 patches at the right-hand corners. MS's lower side goes down on a via 1 array onto the VSS sheet under it and MF's onto the spine. The gate bars reach 0.22 um past the contact rows, to keep 0.14 um from the rings' metal 1. The resistance extraction models each finger's body as reached through p-well and the ring's tap and local interconnect, and with metal on the right-hand side alone that path rose to about 780 ohm at MS's left-hand finger and 470 ohm at MF's. On three sides it is about 110 ohm at MS and 130 ohm at MF.
 
 The p-well junction to the deep n-well is extracted as capacitance from RFOUT to VDD (65 fF). The schematic has no device for it, because Magic's extraction has no pw2dn diode for LVS to match.
 
@@ -76,11 +92,11 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
      - Layer
      - Where
    * - VDD
-     - metal 2
-     - MF's drain strap, out to the n-well ring
+     - metal 4
+     - VDD bus over MF
    * - VSS
-     - metal 2
-     - MS's source strap, out to its guard ring
+     - metal 4
+     - VSS bus under MS
    * - OUT1
      - metal 1
      - left of the deep n-well
@@ -94,7 +110,7 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
 bias_dac
 --------
 
-The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 75 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 17 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
+The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 75 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 17 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has 16 fingers of 4 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The mirror's heavy terminals (about 2 mA each at code 63) do not rise to the channels. Their straps carry plates of metals 2 to 4, and neighbours are joined on metal 4 bridges through the gap between their guard rings: PB from MPB to MPBS, RP from MPR to MPRS and XR from MR to MRC. VB runs on a 2 um metal 5 strap from MPBS's drain plate down across the NMOS row's channel onto MRC's, and VDD comes down on metal 5 from a 3 um bar over the PMOS row onto the source plates of MPB and MPR. The VSS port is on MR's source plate and the IREP port on MPRS's drain plate. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
 
 .. image:: layout/bias_dac.png
 
@@ -115,7 +131,13 @@ Each unit's drain and source rise on metal 1 into a channel of metal 2 lanes abo
    * - Port
      - Layer
      - Where
-   * - VDD, VSS, CAL_EN, VB, VCAS, VNREF, VBUF
+   * - VDD
+     - metal 5
+     - bar over the PMOS row, between MPB and MPR
+   * - VSS
+     - metal 4
+     - MR's source plate
+   * - CAL_EN, VB, VCAS, VNREF, VBUF
      - metal 3
      - trunks on the right
    * - IREF, CODE0 to CODE5
@@ -123,20 +145,22 @@ Each unit's drain and source rise on metal 1 into a channel of metal 2 lanes abo
      - right-hand ends of their tracks in the NMOS row's channel
    * - IREP
      - metal 4
-     - right-hand end of its track in the PMOS row's channel
+     - MPRS's drain plate
 
 gm_replica
 ----------
 
-The NMOS row holds the two legs, their cascodes MCA and MCB, the replica's own bias diode (MRR under MRRC), MOFF and MIN, and the delta chain's and threshold's current sinks with their enable switches. The PMOS devices and every resistor form the second row. The kickback capacitors CKP and CKN (one 10 um MIM unit each) lie above a third channel at the left-hand end, and eleven trunks on the right join the three channels.
+The heavy part of the cell is drawn as a stack on the left, so that each leg's current runs straight up through its cascode and its loads. The legs MLA and MLB lie at the foot over a VSS bus (metal 2 to 4). Each cascode stands over its own leg, and each load pair over its cascode, under a VDD bus (metal 2 to 4). The replica's bias diode MRR stands right of the legs with its cascode MRRC over it, and the VSS bus runs on under MRR. The small NMOS devices (MOFF, MIN, the delta chain's and threshold's current sinks and their switches) finish the first row under the first channel. The PMOS devices and the other resistors form the second row, under the second channel. The kickback capacitors CKP and CKN (one 10 um MIM unit each) lie above a third channel at the left-hand end, and nine trunks on the right join the three channels.
 
 .. image:: layout/gm_replica.png
 
-The legs MLA and MLB are drawn by ``matched`` as D A D B D on one diffusion in one guard ring. D is a pair of dummy fingers, so every finger of either leg has a neighbour at the same pitch on both sides, and both legs see the same surroundings. The legs have M1's 8 um fingers, L 0.18 um and orientation. Each leg's outer columns are its sources, shared with the dummies, and its drains (XA, XB) are the ten inner odd columns. The dummies' gates and columns, the sources and the guard ring all go to VSS. LVS drops the dummies as shorted devices.
+The legs are drawn by ``matched`` as D A D B D on one diffusion in one guard ring. D is a pair of dummy fingers, so every finger of either leg has a neighbour at the same pitch on both sides, and both legs see the same surroundings. The legs have M1's 4 um fingers (40 each), L 0.18 um and orientation, and the same poly comb. Each leg's outer columns are its sources, shared with the dummies, and its drains (XA, XB) are the 20 inner odd columns. The dummies' gates and columns, the sources and the guard ring all go to VSS. LVS drops the dummies as shorted devices. The source strap continues as one metal 2 sheet through the guard ring into the VSS bus.
+
+Leg B, its cascode and its loads are leg A's drawn again one leg (39.36 um) to the right, and the VDD and VSS ports are labelled on the axis between the legs, so the two legs see the same wiring. Each leg's drain strap meets its cascode's source strap on one metal 2 sheet. The cascode's drain strap runs up on another sheet across the first channel to the lower ends of its two loads, which are joined on that sheet over via 1 arrays that cover each end. The loads' upper ends go up the same way on a metal 2 sheet into the VDD bus. The threshold chains start at the loads: RN1 and RK1 reach down into the first channel, where DA and DB are tapped by a riser on the lower end of RA1 and RB1. Each cascode's guard ring is tied at its top right-hand corner to a metal 3 strip that runs from the VSS bus to the VSS track. MRR's source strap continues on metal 2 into the VSS bus, its drain strap meets MRRC's source strap on a metal 2 sheet, and MRRC's drain strap is stacked on metals 2 to 4 as the IREP port.
 
 The replica is a cell of its own, so placing its legs beside the core's M1 is a job for a drawn top level, which does not exist yet: the analog top is SPICE. Until then the legs match M1 in finger width, length, orientation and dummy fingers, but not in place.
 
-The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB2 RA2 so that both legs' loads share one centroid. The threshold chains (L 17.3 um) are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation. MRR has eight fingers of 8 um at L 0.18 um, the fingers of M1 and of the DAC's MR, and MRRC copies MRC. The current sinks MKN, MDN and MTH, on whose ratio K rests, are single fingers of W 8 um and L 8 um in one orientation.
+The four loads are res_high_po_5p73 at L 2.4 um, all vertical, each pair side by side over its own cascode. The pairs are placed apart rather than interleaved, which gives both legs the same load wiring at the cost of a common centroid. The threshold chains (L 17.5 um) are placed RK1 RN1 RN2 RK2 RK3 RN3 RN4 RK4 for the same centroid reason, beside RD1 and RD2, all res_high_po_1p41 in the same orientation. MRR has 16 fingers of 4 um at L 0.18 um, the fingers of M1 and of the DAC's MR, and MRRC copies MRC. The current sinks MKN, MDN and MTH, on whose ratio K rests, are single fingers of W 8 um and L 8 um in one orientation.
 
 .. list-table::
    :header-rows: 1
@@ -144,31 +168,36 @@ The four loads are res_high_po_5p73 at L 2.4 um, all vertical, placed RA1 RB1 RB
    * - Port
      - Layer
      - Where
-   * - VSS, IREP, CAL_EN, VRP
+   * - VDD, VSS
+     - metal 4
+     - on the VDD and VSS buses, on the axis between the legs
+   * - IREP
+     - metal 4
+     - over MRRC's drain strap
+   * - CAL_EN, VRP
      - metal 3
      - trunks on the right
    * - VCAS, VNREF
      - metal 4
      - right-hand ends of their tracks in the NMOS row's channel
-   * - VDD, VRN
+   * - VRN
      - metal 4
-     - right-hand ends of their tracks in the second channel
+     - right-hand end of its track in the second channel
 
 lna_core
 --------
 
-The cell has four device rows under the MIM block, each with its channel above it:
+The current path is one stack at the right-hand edge of the cell. From the bottom it holds the VSS bus, M1, the X sheet, MB2 and M2, the P1 sheet, MB1, the S1 sheet, the ten RSB units with RL1 and RL2, and the VDD bus. Each shared net between two rows is a metal 3 sheet over the drain or source straps of both rows, on via 2 arrays along the straps, and the sheets cross the gate rows of the transistors under them. MB1 and MB2 are drawn with their drains below the centre line. The buses are metal 3, 4 and 5 on via 3 and via 4 arrays. MB2's guard ring is tied to its source strap (P1), MB1's ring reaches VDD and M2's ring VSS on metal 4 tracks.
 
-- the NMOS row, with M1 drawn by ``matched`` between two dummy fingers at each end, as the replica legs are, then M2 (64 fingers), MKQ, the servo drive MD, the tail MT and the low-Vt pair MI1 and MI2;
-- the bleed cascode MB2 (200 fingers of 8 um) in its own n-well, its guard ring tied to P1, and MP2 in its own n-well on P1R;
-- the bleed source MB1 (150 fingers) and MP1 with their wells on VDD, MQ in its own n-well on SP, and the servo loads ML1 and ML2;
-- every resistor, vertical, the two RL units side by side, RF, the ten RSB units, then RB, RSP, RBF, RDG and the servo dividers placed RS1 RR1 RS2 RR2. RSP is a res_high_po_5p73 unit like RSB.
+M1 is drawn by ``matched`` between two dummy fingers at each end, 164 fingers of 4 um at a pitch of 0.48 um, with a poly comb along both gate rows that contacts every inner finger at both ends. Its right-hand end and RL2's are the cell's edge, with nothing beyond their guard rings, so that a later cell can place the replica legs in line with M1 and their loads beside RL. The sources rise through via 2 pieces over the whole source strap to metal 3, which crosses the lower gate row in 3 um strips onto the VSS bus. A p-tap stripe under M1's guard ring is tied to the bus beside every gate link, because the ring alone reaches metal only at its right-hand end. The gate rows are 0.8 um of metal 1, the lower one with metal 2 over it. The upper row has no metal 2, since metal 2 beside the drain strap couples G to X, whose swing is about 2.6 times the gate's. A metal 4 link across the fingers every 10 um joins the two rows through notches in the metal 3.
 
-The 64 MIM units lie six to a row in eleven rows at a pitch of 33.2 um, which keeps each MIM 1.34 um from its neighbour's bottom plate (capm.11, met3.3d). CIN's 28 units take the first four rows and four units of the fifth, and CF's 12 the rest of that row, the sixth and four units of the seventh, which ends with CBF and CS. The eighth row starts with the two units of CCASP, and the 20 units of CC fill the rest. Every unit reaches its two nets in the channel under its row. Nineteen trunks on the right join the fifteen channels.
+CIN and CF lie under the VSS bus in five columns of eight units at a pitch of 33.4 by 31.8 um. CF takes the first column and the upper half of the second, CIN the rest. The bottom plates of all 40 units are G and are joined by metal 3 bridges into one plate, which reaches M1's lower gate row on eight 2.8 um metal 2 strips under the bus. The top plates are joined on metal 5 over the units, RFIN on the right and F on the left. RF stands left of CF with its lower end on the CF plates, and OUT1 reaches its upper end from M2's drains on a 3 um metal 5 strip over the stack and a 2 um metal 3 drop past the bus. RB stands under RF, with its G end on the CIN plate and the VB port on its other end.
+
+The decoupling lies left of the stack between the same two buses. RCD's forty units sit under the VDD bus with their lower ends on a metal 3 DK sheet, and the twenty MCD units form two rows below it, their gates on DK sheets and their drains, sources and guard rings under a metal 4 VSS plane. Each MCD unit is drawn as two halves of two 30 um fingers in their own guard rings (W 60 um, nf 2), which LVS merges into one device of W 120 um and nf 4. Four fingers of 30 um in one ring would leave the middle diffusion 15.7 um from any tap (LU.2).
+
+The servo, the bleed mirror and the other capacitors are placed under the decoupling in the channel scheme of the other routed cells: the NMOS row (MKQ, MD, MT, MI1, MI2), the PMOS row (MP2, MP1, MQ, ML1, ML2), the resistor row (RSP, RBF, RDG, RS1, RR1, RS2, RR2) and three rows of MIM units (CBF, CS, CCASP and CC). Ten trunks and the 2 um VDD and VSS trunks join their channels to the stack.
 
 .. image:: layout/lna_core.png
-
-Besides each 30 um MIM unit itself, the extraction reports about 85 fF between its two nets, so CIN gains 2.4 pF and CF 1.0 pF, and the bottom plates of both put 662 fF from G to VSS. CC gains 1.75 pF in the same way. OUT1 carries 236 fF of wiring and junction capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -176,20 +205,54 @@ Besides each 30 um MIM unit itself, the extraction reports about 85 fF between i
    * - Port
      - Layer
      - Where
-   * - VDD, VSS, RFIN, OUT1
+   * - VDD
+     - metal 5
+     - VDD bus over the stack
+   * - VSS
+     - metal 5
+     - VSS bus under the middle of M1
+   * - RFIN
+     - metal 5
+     - over the lowest CIN units
+   * - OUT1
      - metal 3
-     - trunks on the right
+     - OUT1 sheet over M2, under RL
    * - VB
+     - metal 3
+     - lower end of RB
+   * - VCAS
      - metal 4
-     - right-hand end of its track in the resistor row's channel
-   * - VCAS, VNREF
+     - left-hand end of its track from M2's gate
+   * - VNREF
      - metal 4
-     - right-hand ends of their tracks in the NMOS row's channel
+     - left-hand end of its track in the NMOS row's channel
+
+The wiring resistances below come from ``benches/blocks/wiring.py`` on the RC extraction. Most of each figure lies in the devices' own contacts, which Magic counts as wiring: every diffusion contact is 185 ohm (585 ohm on p-diffusion), so each source column of M1 adds about 40 ohm, 0.25 ohm over the row, and each head of a res_high_po_5p73 unit is about 2.8 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Figure
+   * - M1's sources to the VSS port
+     - 0.416 ohm
+   * - CIN's bottom plates to M1's gates, wiring
+     - 2.18 ohm
+   * - M1's gate poly, by hand from one contact on each finger
+     - 1.06 ohm
+   * - M2's drains to RL
+     - 2.96 ohm
+   * - RL to the VDD port
+     - 1.47 ohm
+   * - bleed drop at 17 mA, VDD port to X
+     - 75 mV
+   * - X, M1's drains to M2's sources
+     - 1.17 ohm
 
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with seven of its eight fingers, which LVS must report as a size mismatch. The figures in the table come from ``signoff run signoff/CELL.toml`` of the commit that carries this table, simulated on each cell's extracted netlist (capacitance only), the same runs that CI makes.
+Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 31 of its 32 fingers, which LVS must report as a size mismatch. The figures in the table come from ``signoff run signoff/CELL.toml`` of the commit that carries this table, the same runs that CI makes. rf_buffer, bias_dac and gm_replica are extracted with resistance and capacitance (``parasitics = "rc"``), lna_core with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -202,25 +265,107 @@ Each drawn cell has a configuration of kind analog with the specification's thre
    * - ``signoff/rf_buffer.toml``
      - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a 1/200 diode at 22.5 uA (about 5.1 mA in the sink at tt)
      - at least -1.2 dB
-     - -1.146 (tt), -1.118 (slow), -1.166 (fast)
-     - 786 um2, ``SIGNOFF PASS rf_buffer: 5 passed; not applicable: lef, rebuilt, goals, faults``
+     - -1.127 (tt), -1.106 (slow), -1.141 (fast)
+     - 8197 um2, ``SIGNOFF PASS rf_buffer: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
    * - ``signoff/bias_dac.toml``
      - dac_vb_current: a quarter of the current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, in a bench-side copy of two of MR's fingers under two of MRC's at VB and VCAS
      - 211 to 257 uA (234 uA within 10%)
-     - 229.9 (tt), 221.7 (slow), 238.9 (fast)
-     - 41905 um2, ``SIGNOFF PASS bias_dac: 5 passed; not applicable: lef, rebuilt, goals, faults``
+     - 247.1 (tt), 250.0 (slow), 251.9 (fast)
+     - 41905 um2, ``SIGNOFF PASS bias_dac: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
    * - ``signoff/gm_replica.toml``
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
-     - 54.9 (tt), 26.3 (slow), 38.8 (fast)
-     - 11790 um2, ``SIGNOFF PASS gm_replica: 6 passed; not applicable: lef, rebuilt, goals``
+     - 69.4 (tt), 45.6 (slow), 10.21 (fast)
+     - 16854 um2, ``SIGNOFF PASS gm_replica: 5 passed; not applicable: lock, lef, rebuilt, goals``
    * - ``signoff/lna_core.toml``
      - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of two of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
-     - -14.04 (tt), -14.56 (slow), -13.01 (fast)
-     - 112590 um2, ``SIGNOFF PASS lna_core: 5 passed; not applicable: lef, rebuilt, goals, faults``
+     - -12.17 (tt), -12.80 (slow), -10.59 (fast)
+     - 197607 um2, ``SIGNOFF PASS lna_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
 
-The extraction is capacitance only, so the resistance of the routing does not enter these figures. The heavy currents (M1's source, the bleed through X, the RL and RSB units) run on 0.44 um risers and tracks and a single trunk, whose resistance and current density are not checked.
+The schematic gives 12.75 mV for replica_sign_change at fast and 235 uA for dac_vb_current at tt, so the drawn gm_replica loses 2.5 mV of its fast-corner margin and the drawn bias_dac gains 12 uA, most of it from the contact resistance in MR's fingers, which the bench's copy of MR does not have. The schematic gives -1.078, -1.051 and -1.098 dB for buffer_gain at tt, slow and fast, so the drawn rf_buffer loses 0.04 to 0.06 dB. Of that, 0.05 dB at tt is the contact resistance of MF's sources inside the generated device. The wiring capacitance from RFOUT to VBUF (16 fF) costs another 0.09 dB, because VBUF comes from a diode with no decoupling and the sink turns the coupled signal into output current, and the resistance of the wiring recovers part of it. The body path costs under 0.005 dB with the guard rings tied on three sides. With the rings tied on the right-hand side only, it cost 0.11 dB at MS and 0.03 dB at MF, and the row was missed at every corner (-1.271 dB at tt). The drain junction couples RFOUT into MS's body, whose transconductance then loads the output, and MF's body lags its source.
+
+Wiring for current and RF
+-------------------------
+
+Every net that carries more than about 0.5 mA, and every RF net, is drawn for its current at code 63 and 85 C and for a resistance budget, with cut arrays at every change of layer. The kit's ratings (tech LEF, average at 90 C) are 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, 10.17 mA/um on metal 5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA for one cut of mcon, via 1, via 2, via 3 and via 4. Magic's resistance extraction takes one contact area as one node, so ``via`` lays a long array in pieces at most 2.5 um long.
+
+The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (``signoff extract`` of the drawn layouts at commit 3aef286, the drawing that CI now checks), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and path
+     - Current
+     - Drawn on
+     - Wiring (with the devices' contacts)
+     - Budget
+   * - lna_core, M1's sources to the VSS port
+     - 20 mA
+     - via 2 pieces over the whole source strap, metal 3 sheet and strips, 8 um bus on metal 3, 4 and 5 with the port over M1
+     - 0.060 ohm (0.378)
+     - 0.3 ohm
+   * - lna_core, CIN's plates to M1's gates, poly included
+     - RF
+     - CIN and CF plates on one metal 3 sheet under the bus, metal 2 strips to the lower gate row, metal 4 links to the upper row, poly comb
+     - 0.676 ohm, plus 1.06 ohm of poly by hand, 1.74 ohm (3.11 as extracted)
+     - 4 ohm
+   * - lna_core, M2's drains to RL
+     - 3 mA
+     - metal 3 over M2's drains up to RL's lower ends
+     - 0.081 ohm (3.44)
+     - 1 ohm
+   * - lna_core, RL to the VDD port
+     - 3 mA
+     - RL's upper ends on the VDD bus, metal 3, 4 and 5
+     - 0.000 ohm (1.67)
+     - 1 ohm
+   * - lna_core, bleed from the VDD port through S1, P1 and X
+     - 17 mA
+     - metal 3 sheets the full width of the rows between RSB, MB1, MB2 and M1
+     - 9.5 mV (53.2)
+     - 20 mV
+   * - gm_replica, VSS port to leg A's and leg B's sources
+     - 5 mA each
+     - metal 2 sheet into the VSS bus
+     - 0.064 and 0.061 ohm (1.341 and 1.340)
+     - four times M1's
+   * - gm_replica, cascode drains to the loads, A and B
+     - 5 mA each
+     - metal 2 sheets over each load end
+     - 0.286 and 0.286 ohm (2.942 and 2.942)
+     - RL's
+   * - gm_replica, VDD port to the loads, A and B
+     - 5 mA each
+     - VDD bus on metal 2 to 4
+     - 0.000 and 0.129 ohm (1.705 and 1.705)
+     - RL's
+   * - gm_replica, VSS port to MRR's sources
+     - 2 mA
+     - metal 2 sheet into the VSS bus
+     - 0.168 ohm (3.348)
+     - ten times M1's
+   * - bias_dac, VSS port to MR's sources
+     - 2 mA
+     - plate on metal 2 to 4 with the port on it
+     - 0.181 ohm (3.350)
+     - ten times M1's
+   * - bias_dac, VDD port to MPB and MPR
+     - 4 mA
+     - metal 5 bar and drops
+     - 0.078 ohm (0.762)
+     -
+   * - rf_buffer, VDD port to MF's drains, MF to MS, MS to the VSS port
+     - 5.5 mA
+     - metal 2 to 4 into the buses, 10.4 um spine
+     - 0.072, 0.229 and 0.019 ohm (1.067, 1.889, 0.697)
+     -
+
+The wiring meets every budget. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
+
+The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm.
+
+On the RC extraction the core's own rows are missed (``signoff run signoff/lna_core.toml`` at commit 3aef286, the same figures as the clean-clone CI run of f5f623e): its gain at 666 MHz is 14.73, 15.71 and 13.28 dB at tt, slow and fast against 15.60, 16.81 and 13.88 dB on the schematic, and its noise figure 4.32, 3.56 and 5.27 dB against 3.51, 2.72 and 4.52 dB. The capacitance-only extraction gives 15.66 dB and 3.51 dB at tt. Shorting every resistor of VSS in the RC netlist recovers 0.57 dB and of VDD 0.27 dB, and the wiring figures above are small, so the loss lies in the body resistance that Magic extracts through M1's p-well and the bleed devices' n-wells. A tap stripe under M1's guard ring, tied to the bus at every gate link, recovered 0.63 dB. Taps on M1's upper side and inside the bleed devices' wells are the next step. These rows stand in ``signoff/pending``, and so does the fault ``m1_source_narrow``, which cannot be judged while its row is missed.
 
 Drawing notes
 -------------
@@ -228,6 +373,7 @@ Drawing notes
 - The generators leave the fingers of a transistor unconnected. Drains and sources alternate from the left-hand column (a drain), at a pitch of 2 max(L/2, 0.095) + 0.29 um for two or more fingers and L + 0.29 um for one. Each column's metal 1 covers the finger's width, 0.23 um wide.
 - Below L 0.26 um the gate contacts alternate between the rows above and below the fingers, starting in the lower row, so both rows must be wired. ``viagate 0`` keeps the gate contacts on local interconnect, which leaves metal 1 free for the columns to pass.
 - ``guard 1`` draws a tap ring on local interconnect only. ``viagr 100`` (or ``viagl``, ``viagt``, ``viagb``) adds metal 1 along one side. With the ring, the nfet generator paints p-well under the device and the ring.
+- A side drawn at 100 runs its cuts into the corners, so two adjacent sides at 100 break the mcon spacing (ct.2) and leave metal 1 slivers there. rf_buffer keeps the right-hand side at 100, draws the top and bottom sides at 95 (MS) and 90 (MF) and joins them with metal 1 patches.
 - An isolated p-well is p-well painted inside deep n-well. ``sky130::deep_nwell_draw`` paints the deep n-well over the box and its n-well ring 0.4 um outside and 1.03 um inside, with a tap on local interconnect only. rf_buffer keeps 0.6 um between that ring and the p-tap inside it, which passes.
 - ``sky130::subconn_draw`` and ``sky130::subconn_guard_draw`` draw a p-tap stripe and a p-tap ring on the box.
 - A device placed on an odd 5 nm step gave Magic a sliver error inside a resistor, so origins go on the 10 nm grid.
@@ -238,3 +384,9 @@ Drawing notes
 - A metal 2 strap wider than 3 um needs 0.28 um to other metal 2 (met2.3b), so the body's via on the ring sits 0.5 um above the fingers.
 - The MIM generator always draws its bottom-plate contact, a via 3 strip with metal 4 along the right-hand edge, whatever ``bconnect`` says. Metal 3 not on the bottom plate must keep 1.34 um from the MIM (capm.11).
 - A track with a single via 3 is under the 0.24 um2 of met4.4a, so ``draw_tracks`` makes every track at least 0.64 um long.
+- Magic's resistance extraction lumps one contact array into one node, so a long plate whose cuts were one array carried all of its current to that node. ``plate`` lays its cuts as arrays at most 2 um long, which spreads the vertical current along the plate. It also made leg A's source figure 25% above leg B's until the arrays were split.
+- A wide sheet needs 0.28 um to other metal 2 (met2.3b) and a wide plate 0.4 um to other metal 3 or 4, so the sheet over a cascode's drain strap stops short of the guard ring's corner, where the body riser stands.
+- Where a riser from the lower strap crosses the upper one, the upper strap's plate starts 0.67 um past it.
+- A metal 3 shape wider than 3 um needs 0.4 um to other metal 3 (met3.3d), which sets the gaps between the lna_core sheets and the gate links and risers beside them.
+- The bottom plates of MIM units on one net may be joined on metal 3. Magic's capm.11 lets metal 3 that surrounds the MIM pass, and the KLayout deck checks only metal 3 that does not touch a MIM.
+- A p-tap stripe beside a guard ring needs 0.38 um between their p+ implants (psdm.1).

@@ -57,9 +57,15 @@ The model is described in `doc/model.md`, the logic's testbenches and flow in `d
 | CODE[5:0], CAL_EN | input | trim code and calibration enable from `siblna_cal` |
 | CMP | output | 1 when the replica's gm times R is above its target |
 
+## Package, decoupling and wiring
+
+Every whole-circuit bench (top, trim, gain, s11, nf, stability, power, search and gain_drift) runs the die on the package model in `spice/package.spice`: 1 nH and 0.1 ohm on VDD, 0.2 nH and 0.05 ohm on VSS (an exposed pad or several down-bonds), and 1 nH with a 0.2 pF pad on RFIN. The mixer load returns to the die's VSS, and gain is taken across it from the RFIN pin. lna_core and rf_buffer carry 182 pF of MOS decoupling from VDD to VSS in 24 units, each damped by two 107 ohm resistors, which places the supply resonance with the VDD wire near 380 MHz with a Q near 1. The model bench and the linearity check still run on an ideal supply.
+
+The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. With the package, single-bench runs (`signoff sim signoff/siblna.toml gain --samples 0`) on the extracted cells of the commit that adds this section gave trimmed gains of 16.01 to 16.14 dB at tt (code 13), 16.15 to 16.25 dB at slow (code 6) and 15.68 to 15.88 dB at fast (code 26), inside the project's own window of 15.5 to 16.5 dB (rows `gain_centred_min` and `gain_centred_max`).
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/siblna.toml` of commit fc334c8, made by `.ci/run` on a clean clone (its last line was SIGNOFF PASS siblna; later commits change documents and comments only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
+Every figure below comes from one `signoff run signoff/siblna.toml` of commit fc334c8, before the package, the decoupling and the rewiring above, made by `.ci/run` on a clean clone (its last line was SIGNOFF PASS siblna; later commits change documents and comments only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
