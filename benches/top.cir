@@ -12,9 +12,9 @@ rclock clock_drive CAL_CLK 100
 vreset reset_drive 0 pwl(0 0 2u 0 2.0002u {vdd})
 rreset reset_drive RST_N 100
 
-* tone from the 50 ohm source, a microsecond ahead of the earliest measuring window
-* so that the shift it leaves on OUT1 has died away; mixer load
-vsource source 0 dc 0 sin(0 20m 666meg 5.6u)
+* tone from the 50 ohm source once the latest settling window has closed, so that
+* the calibration and the settling check run without it; mixer load
+vsource source 0 dc 0 sin(0 20m 666meg 7.3u)
 rsource source RFIN 50
 cmixer RFOUT VSS 1p
 rmixer RFOUT VSS 1k
@@ -25,7 +25,7 @@ xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN C
 .save v(RST_N) v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 .save v(RFIN) v(RFOUT) v(VSS) v(xdut.xcore.G) v(xdut.OUT1)
 .control
-tran 0.2n 7.25u 0 1n
+tran 0.2n 7.4u 0 1n
 write top.raw
 .endc
 .end

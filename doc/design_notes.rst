@@ -128,7 +128,10 @@ Core gain lost to a lumped cut array
    With M1 in 4 um fingers the RC extraction gave M1's source 1.35 ohm of wiring, worse than before the straps were widened. Magic's resistance extraction takes one contact area as one node, so a via 2 array 79 um long along the source strap led every finger's current to one point. ``via`` now lays long arrays in pieces at most 2.5 um long, and the wiring fell to 0.06 ohm. A row of mcon split that way broke the mcon spacing, so mcon rows stay whole.
 
 Core gain lost to body resistance
-   On the RC extraction the core's gain stays 0.9 dB under the schematic at tt and its noise figure 0.8 dB over it, with every wiring budget met. Shorting all of VSS's resistors in the netlist recovers 0.57 dB and VDD's 0.27 dB. Magic extracts the body of each finger through the p-well, or the n-well of the bleed devices, to a guard ring tied to metal on one side, some kohm per finger. A tap stripe under M1's guard ring, tied to the bus at every gate link, recovered 0.63 dB. The rows stay pending until M1's upper side and the bleed wells are tapped as well.
+   On the RC extraction, with one tap stripe under M1's guard ring tied to the bus at every gate link, the core's gain stood at 14.73 dB at tt against 15.60 dB on the schematic, and its noise figure at 4.32 against 3.51 dB, with every wiring budget met. Shorting all of VSS's resistors in the netlist recovered 0.57 dB and VDD's 0.27 dB. Magic extracts the body of each finger through the p-well, or the n-well of the bleed devices, to a guard ring tied to metal on one side, some kohm per finger, and the drain junctions couple X into that body, where gmb and the well resistance take gain back and add noise. Three further steps, each run on the cell's RC extraction at tt: a second stripe over M1's upper gate row, tied to the bus on metal 5 beside every link, with MB2's ring tied on three sides (15.21 dB); MB2 drawn as two rows of 4 um fingers, so that no finger's well lies more than 2.8 um from a tied side (15.24 dB); and the stripes' cuts laid in pieces over one continuous strip of local interconnect (next note), which gave 15.41 dB. The gain rows are now met at the three corners. The noise figure came down from 4.32 to 3.98 dB at tt and stays over its limit: 13.6% of F - 1 is the noise of the extracted wiring, gate poly and body resistance (``lna_core_rf``'s contributor list).
+
+Body contacts lumped into one extraction node
+   The first tap stripes were drawn with one mcon and via array each. Magic's resistance extraction takes one contact area as one node, so each stripe reached metal at one point and the fingers far from it kept their well resistance. The stripes and the tied ring sides are now drawn by ``tap_stripe`` and ``ring_side``, which lay their cuts in pieces at most 2.5 um long (``pieces``) over continuous local interconnect. A first version left the local interconnect in pieces too, which broke its spacing (li.3) at the piece ends; the stripe now carries one local interconnect strip along its whole length.
 
 Wide metal at the gate feed
    The first gate feed strips were 4 um wide and joined the gate row into wide metal 2, which needs more spacing (met2.3b), and the sheets made wide metal 3. The strips are 2.8 um with 0.4 um gaps.

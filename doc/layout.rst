@@ -20,7 +20,7 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
    * - ``rect LAYER x1 y1 x2 y2``
      - paint one rectangle
    * - ``via CUT x1 y1 x2 y2``
-     - a cut (``mcon``, ``via1`` to ``via4``) with both of its layers 0.06 um larger all round (0.31 um for via 4); over a large rectangle Magic writes an array of cuts
+     - a cut (``mcon``, ``via1`` to ``via4``) with both of its layers 0.06 um larger all round (0.31 um for via 4); over a large rectangle Magic writes an array of cuts, which is laid in pieces at most 2.5 um long (a row of mcon stays whole)
    * - ``stack FROM TO x1 y1 x2 y2``
      - cut arrays through every layer between two metals over one rectangle
    * - ``plate FROM TO x1 y1 x2 y2``
@@ -47,6 +47,16 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - via 1 and via 2 arrays over a resistor's end, up to metal 3
    * - ``ring_tap x y``
      - single cuts from metal 1 on a guard ring up to metal 4
+   * - ``comb GEOMETRY``
+     - a poly bar along both gate contact rows with a contact on every inner finger, so that each finger under L 0.26 um is reached from both ends
+   * - ``pieces x1 x2``
+     - the spans, at most 2 um long and 0.3 um apart, in which a row of contacts is laid
+   * - ``tap_stripe x1 x2 y``
+     - a p-tap stripe 0.17 um high, its mcon in pieces under one continuous strip of local interconnect
+   * - ``ring_side x1 x2 y``
+     - mcon in pieces along one side of a guard ring, under a metal 1 strip
+   * - ``ring_corners GEOMETRY``
+     - metal 1 patches at a guard ring's right-hand corners, which join its top and bottom sides to its right-hand column
    * - ``wire_narrow GEOMETRY X``
      - a single finger under 1 um wide: its drain on a metal 2 stub up past the guard ring, its source on one down past it and right to x
    * - ``resistor``, ``res_geometry``
@@ -187,9 +197,9 @@ The four loads are res_high_po_5p73 at L 2.4 um, all vertical, each pair side by
 lna_core
 --------
 
-The current path is one stack at the right-hand edge of the cell. From the bottom it holds the VSS bus, M1, the X sheet, MB2 and M2, the P1 sheet, MB1, the S1 sheet, the ten RSB units with RL1 and RL2, and the VDD bus. Each shared net between two rows is a metal 3 sheet over the drain or source straps of both rows, on via 2 arrays along the straps, and the sheets cross the gate rows of the transistors under them. MB1 and MB2 are drawn with their drains below the centre line. The buses are metal 3, 4 and 5 on via 3 and via 4 arrays. MB2's guard ring is tied to its source strap (P1), MB1's ring reaches VDD and M2's ring VSS on metal 4 tracks.
+The current path is one stack at the right-hand edge of the cell. From the bottom it holds the VSS bus, M1, the X sheet, MB2 and M2, the P1 sheet, MB1, the S1 sheet, the ten RSB units with RL1 and RL2, and the VDD bus. Each shared net between two rows is a metal 3 sheet over the drain or source straps of both rows, on via 2 arrays along the straps, and the sheets cross the gate rows of the transistors under them. MB1 and MB2 are drawn with their drains below the centre line. The buses are metal 3, 4 and 5 on via 3 and via 4 arrays. MB2 is drawn as two rows, XMB2A and XMB2B, of 200 fingers of 4 um each, which LVS merges into one device of W 1600 um and nf 400. The two rings share their middle side, and each is tied to its source strap (P1) and carries metal 1 on its top, bottom and right-hand sides (``ring_side``, ``ring_corners``), so that no finger's n-well lies more than 2.8 um from a tied side. The lower row's sources rise on metal 3 islands to a metal 4 plate, which comes down on the P1 sheet over the upper row, and the X sheet reaches the upper row's drains through the gaps between the islands. MB1's ring reaches VDD and M2's ring VSS on metal 4 tracks.
 
-M1 is drawn by ``matched`` between two dummy fingers at each end, 164 fingers of 4 um at a pitch of 0.48 um, with a poly comb along both gate rows that contacts every inner finger at both ends. Its right-hand end and RL2's are the cell's edge, with nothing beyond their guard rings, so that a later cell can place the replica legs in line with M1 and their loads beside RL. The sources rise through via 2 pieces over the whole source strap to metal 3, which crosses the lower gate row in 3 um strips onto the VSS bus. A p-tap stripe under M1's guard ring is tied to the bus beside every gate link, because the ring alone reaches metal only at its right-hand end. The gate rows are 0.8 um of metal 1, the lower one with metal 2 over it. The upper row has no metal 2, since metal 2 beside the drain strap couples G to X, whose swing is about 2.6 times the gate's. A metal 4 link across the fingers every 10 um joins the two rows through notches in the metal 3.
+M1 is drawn by ``matched`` between two dummy fingers at each end, 164 fingers of 4 um at a pitch of 0.48 um, with a poly comb along both gate rows that contacts every inner finger at both ends. Its right-hand end and RL2's are the cell's edge, with nothing beyond their guard rings, so that a later cell can place the replica legs in line with M1 and their loads beside RL. The sources rise through via 2 pieces over the whole source strap to metal 3, which crosses the lower gate row in 3 um strips onto the VSS bus. A p-tap stripe under M1's guard ring is tied to the bus beside every gate link, because the ring alone reaches metal only at its right-hand end. A second stripe over the upper gate row holds the upper half of every finger's body; it goes down to the bus on metal 5 beside every link, past the X strips, as well as to the ring's right-hand side. The gate rows are 0.8 um of metal 1, the lower one with metal 2 over it. The upper row has no metal 2, since metal 2 beside the drain strap couples G to X, whose swing is about 2.6 times the gate's. A metal 4 link across the fingers every 10 um joins the two rows through notches in the metal 3.
 
 CIN and CF lie under the VSS bus in five columns of eight units at a pitch of 33.4 by 31.8 um. CF takes the first column and the upper half of the second, CIN the rest. The bottom plates of all 40 units are G and are joined by metal 3 bridges into one plate, which reaches M1's lower gate row on eight 2.8 um metal 2 strips under the bus. The top plates are joined on metal 5 over the units, RFIN on the right and F on the left. RF stands left of CF with its lower end on the CF plates, and OUT1 reaches its upper end from M2's drains on a 3 um metal 5 strip over the stack and a 2 um metal 3 drop past the bus. RB stands under RF, with its G end on the CIN plate and the VB port on its other end.
 
@@ -227,27 +237,7 @@ The servo, the bleed mirror and the other capacitors are placed under the decoup
      - metal 4
      - left-hand end of its track in the NMOS row's channel
 
-The wiring resistances below come from ``benches/blocks/wiring.py`` on the RC extraction. Most of each figure lies in the devices' own contacts, which Magic counts as wiring: every diffusion contact is 185 ohm (585 ohm on p-diffusion), so each source column of M1 adds about 40 ohm, 0.25 ohm over the row, and each head of a res_high_po_5p73 unit is about 2.8 ohm.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Path
-     - Figure
-   * - M1's sources to the VSS port
-     - 0.416 ohm
-   * - CIN's bottom plates to M1's gates, wiring
-     - 2.18 ohm
-   * - M1's gate poly, by hand from one contact on each finger
-     - 1.06 ohm
-   * - M2's drains to RL
-     - 2.96 ohm
-   * - RL to the VDD port
-     - 1.47 ohm
-   * - bleed drop at 17 mA, VDD port to X
-     - 75 mV
-   * - X, M1's drains to M2's sources
-     - 1.17 ohm
+The wiring resistance of each heavy and RF path, from the RC extraction, is in the table under "Wiring for current and RF" below. Most of each extracted figure lies in the devices' own contacts, which Magic counts as wiring: every diffusion contact is 185 ohm (585 ohm on p-diffusion), so each source column of M1 adds about 40 ohm, 0.25 ohm over the row, and each head of a res_high_po_5p73 unit is about 2.8 ohm.
 
 Sign-off
 --------
@@ -290,7 +280,7 @@ Wiring for current and RF
 
 Every net that carries more than about 0.5 mA, and every RF net, is drawn for its current at code 63 and 85 C and for a resistance budget, with cut arrays at every change of layer. The kit's ratings (tech LEF, average at 90 C) are 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, 10.17 mA/um on metal 5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA for one cut of mcon, via 1, via 2, via 3 and via 4. Magic's resistance extraction takes one contact area as one node, so ``via`` lays a long array in pieces at most 2.5 um long.
 
-The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (``signoff extract`` of the drawn layouts at commit 3aef286, the drawing that CI now checks), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
+The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (``signoff run signoff/lna_core.toml`` for lna_core, and ``signoff extract`` with the bench run by hand for the other three cells, on the drawing of the commit that carries this table), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +313,7 @@ The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction 
    * - lna_core, bleed from the VDD port through S1, P1 and X
      - 17 mA
      - metal 3 sheets the full width of the rows between RSB, MB1, MB2 and M1
-     - 9.5 mV (53.2)
+     - 12.3 mV (56.2)
      - 20 mV
    * - gm_replica, VSS port to leg A's and leg B's sources
      - 5 mA each
@@ -365,7 +355,9 @@ The wiring meets every budget. The contacts inside the devices do not: M1's own 
 
 The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm.
 
-On the RC extraction the core's own rows are missed (``signoff run signoff/lna_core.toml`` at commit 3aef286, the same figures as the clean-clone CI run of f5f623e): its gain at 666 MHz is 14.73, 15.71 and 13.28 dB at tt, slow and fast against 15.60, 16.81 and 13.88 dB on the schematic, and its noise figure 4.32, 3.56 and 5.27 dB against 3.51, 2.72 and 4.52 dB. The capacitance-only extraction gives 15.66 dB and 3.51 dB at tt. Shorting every resistor of VSS in the RC netlist recovers 0.57 dB and of VDD 0.27 dB, and the wiring figures above are small, so the loss lies in the body resistance that Magic extracts through M1's p-well and the bleed devices' n-wells. A tap stripe under M1's guard ring, tied to the bus at every gate link, recovered 0.63 dB. Taps on M1's upper side and inside the bleed devices' wells are the next step. These rows stand in ``signoff/pending``, and so does the fault ``m1_source_narrow``, which cannot be judged while its row is missed.
+On the RC extraction (``signoff run signoff/lna_core.toml`` on the drawing of the commit that carries this text) the core's gain at 666 MHz is 15.41, 16.55 and 13.79 dB at tt, slow and fast, against 15.60, 16.81 and 13.88 dB on the schematic, and its rows are met. Its noise figure is 3.98, 3.21 and 4.94 dB against 3.51, 2.72 and 4.52 dB, and its three rows stand in ``signoff/pending``. At tt 13.6% of F - 1 is the noise of the extracted resistance: the gate path and gate poly 5.3% and VSS 3.3% lead the list that ``lna_core_rf`` prints, after M1 (42%), RF (15%) and the bench's follower. Without it the figure would be 3.62 dB. The gate path meets its 4 ohm budget, but that budget alone allows about 0.2 dB, the whole of the row's margin over the schematic.
+
+The gain was first lost to body resistance. Magic extracts each finger's body through the p-well, or the n-wells of the bleed devices, to the guard ring, and the drain junctions couple X into it. With one tap stripe under M1's guard ring the gain was 14.73 dB at tt. The stripe over M1's upper gate row, MB2's two rows with rings tied on three sides, and the stripes' cuts laid in pieces over continuous local interconnect brought it to 15.41 dB. The layout fault ``m1_source_narrow`` (M1's sources on one via 2 cut and a 0.44 um metal 3 track) takes core_gain_tt out of its window and is caught.
 
 Drawing notes
 -------------

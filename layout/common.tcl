@@ -599,6 +599,58 @@ proc ring_to_source {geometry wires} {
     rect m2 [lindex $columns end] $low [expr {$ring + 0.19}] $high
 }
 
+# Spans at most 2 um long with 0.3 um gaps from x1 to x2. Magic's
+# resistance extraction takes one contact area as one node at one point, so
+# a long row of tap contacts is drawn in such pieces.
+proc pieces {x1 x2} {
+    set count [expr {max(1, int(ceil(($x2 - $x1 + 0.3) / 2.3)))}]
+    set step [expr {($x2 - $x1 + 0.3) / $count}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set left [expr {$x1 + $k * $step}]
+        lappend result [list $left [expr {$left + $step - 0.3}]]
+    }
+    return $result
+}
+
+# a p-tap stripe from x1 to x2 between y and y + 0.17, under metal 1
+proc tap_stripe {x1 x2 y} {
+    set top [expr {$y + 0.17}]
+    set last {}
+    foreach piece [pieces $x1 $x2] {
+        lassign $piece left right
+        box values [snapped $left]um [snapped $y]um [snapped $right]um [snapped $top]um
+        sky130::subconn_draw
+        via mcon $left $y $right $top
+        if {$last ne {}} {
+            box values [snapped $last]um [snapped $y]um [snapped $left]um [snapped $top]um
+            paint psd
+        }
+        set last $right
+    }
+    rect li [expr {$x1 - 0.06}] [expr {$y - 0.06}] [expr {$x2 + 0.06}] [expr {$top + 0.06}]
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.06}] [expr {$x2 + 0.06}] [expr {$top + 0.06}]
+}
+
+# contacts in pieces from metal 1 down to a guard ring's side at y
+proc ring_side {x1 x2 y} {
+    foreach piece [pieces $x1 $x2] {
+        lassign $piece left right
+        via mcon $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+    }
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.145}] [expr {$x2 + 0.06}] [expr {$y + 0.145}]
+}
+
+# metal 1 patches at the right-hand corners of a guard ring, joining the
+# rows of cuts on its top and bottom sides to the right-hand column
+proc ring_corners {geometry} {
+    dict with geometry {}
+    set right [expr {$x + $ring_x}]
+    foreach side [list [expr {$y - $ring_y}] [expr {$y + $ring_y}]] {
+        rect m1 [expr {$right - 1.0}] [expr {$side - 0.115}] [expr {$right + 0.1}] [expr {$side + 0.115}]
+    }
+}
+
 # Via 1 and via 2 arrays over a resistor's top or bottom end, up to metal 3.
 # The arrays keep margin from the end's inner edge, so that a tie on the guard
 # ring at mid height clears them. Returns the y span of the metal 3.

@@ -8,7 +8,7 @@ set MKQ {W 2 L 4 nf 1}
 set MT {W 8 L 1 nf 4}
 set MI {W 32 L 2 nf 8}
 set MB1 {W 1200 L 0.35 nf 150}
-set MB2 {W 1600 L 0.35 nf 200}
+set MB2 {W 1600 L 0.35 nf 400}
 set MP1 {W 30 L 0.35 nf 3}
 set MP2 {W 40 L 0.35 nf 4}
 set MQ {W 1 L 4 nf 1}
@@ -151,12 +151,30 @@ via via3 0.3 [expr {$bus_low + 0.3}] [expr {$edge - 0.3}] [expr {$bus_high - 0.3
 # A tap stripe under M1's guard ring, on the bus at every link, holds the
 # body of every finger at VSS. The ring alone reaches metal only at its
 # right-hand end, through some kohm of local interconnect.
-box values [snapped [expr {$m1_left + 0.3}]]um -4.765um [snapped [expr {$edge - 0.3}]]um -4.595um
-sky130::subconn_draw
-via mcon [expr {$m1_left + 0.4}] -4.765 [expr {$edge - 0.4}] -4.595
+tap_stripe [expr {$m1_left + 0.3}] [expr {$edge - 0.3}] -4.765
 foreach x $links {
     via via1 [expr {$x - 1.5}] -4.81 [expr {$x + 1.5}] -4.55
     via via2 [expr {$x - 1.5}] -4.81 [expr {$x + 1.5}] -4.55
+}
+
+# A second stripe over the upper gate row holds the upper half of every
+# finger's body. The drain junctions couple X, which swings more than G,
+# into the body, where gmb takes back part of the gain and the stripe's
+# own resistance adds noise. So the stripe goes down to the bus on metal 5
+# beside every link, past the X strips, as well as to the ring's
+# right-hand side.
+set stripe [expr {$m1_top + 0.89}]
+tap_stripe [expr {$m1_left + 0.3}] [expr {$edge - 0.3}] $stripe
+rect m1 [expr {$edge - 0.4}] [expr {$stripe - 0.06}] [expr {$edge + 0.115}] [expr {$stripe + 0.23}]
+rect m1 [expr {$edge - 0.115}] 0.8 [expr {$edge + 0.115}] [expr {$stripe + 0.23}]
+set x_sheet_foot [expr {$stripe + 1.75}]
+for {set k 0} {$k < [llength $links] - 1} {incr k} {
+    if {[lindex $links [expr {$k + 1}]] - [lindex $links $k] < 6} continue
+    set x [expr {[lindex $links $k] + 2.25}]
+    via via1 [expr {$x - 0.5}] [expr {$stripe + 0.005}] [expr {$x + 0.5}] [expr {$stripe + 0.265}]
+    rect m2 [expr {$x - 0.56}] [expr {$stripe - 0.055}] [expr {$x + 0.56}] [expr {$stripe + 1.35}]
+    stack m2 m5 [expr {$x - 0.45}] [expr {$stripe + 0.48}] [expr {$x + 0.45}] [expr {$stripe + 1.28}]
+    rect m5 [expr {$x - 0.8}] $bus_high [expr {$x + 0.8}] [expr {$stripe + 1.59}]
 }
 
 # Gate feed from the CIN plates: metal 2 strips under the bus at every
@@ -169,13 +187,53 @@ for {set k 0} {$k < [llength $links] - 1} {incr k 2} {
 }
 
 # MB2 and M2
+# MB2 is drawn as two rows of 4 um fingers, which share the middle side of
+# their guard rings, and every ring is tied on three sides. X couples into
+# MB2's n-well through the drain junctions, and the well's resistance to P1
+# then takes gain and adds noise, so no finger's well lies more than 2.8 um
+# from a tied side. Both rows have their drains below their sources. The
+# lower row's sources rise on islands to a metal 4 plate that comes down on
+# the P1 sheet over the upper row, and the X sheet reaches the upper row's
+# drains through the gaps between the islands.
 set x_mb2 67.0
-set mb2 [mos XMB2 $plvt $x_mb2 $y_cascode $MB2 viagr 100]
-set mb2_wires [wire_mos $mb2 {} {} 1]
-ring_to_source $mb2 $mb2_wires
-lassign [strap_up $mb2 $mb2_wires drain] x_sheet_left
-lassign [strap_up $mb2 $mb2_wires source] - p1_right
-hook $mb2 $mb2_wires gate VCASP [lane VCASP]
+set half_mb2 [dict replace $MB2 W [expr {[dict get $MB2 W] / 2}] nf [expr {[dict get $MB2 nf] / 2}]]
+set mb2_ring [dict get [mos_geometry $plvt 0 0 $half_mb2] ring_y]
+set mb2_rows {}
+foreach suffix {A B} y [list [expr {$y_cascode - $mb2_ring}] [expr {$y_cascode + $mb2_ring}]] {
+    set geometry [mos XMB2$suffix $plvt $x_mb2 $y $half_mb2 viagr 100]
+    set wires [wire_mos $geometry {} {} 1 0.22]
+    ring_to_source $geometry $wires
+    set ring_x [dict get $geometry ring_x]
+    foreach side [list [expr {$y - [dict get $geometry ring_y]}] [expr {$y + [dict get $geometry ring_y]}]] {
+        ring_side [expr {$x_mb2 - $ring_x + 0.4}] [expr {$x_mb2 + $ring_x - 0.4}] $side
+    }
+    ring_corners $geometry
+    lappend mb2_rows $geometry $wires
+}
+lassign $mb2_rows mb2a mb2a_wires mb2b mb2b_wires
+set ring_right [expr {$x_mb2 + [dict get $mb2a ring_x]}]
+rect m1 [expr {$ring_right - 0.13}] [expr {$y_cascode - 0.3}] [expr {$ring_right + 0.13}] [expr {$y_cascode + 0.3}]
+lassign [strap_up $mb2a $mb2a_wires drain] x_sheet_left
+strap_up $mb2b $mb2b_wires drain
+lassign [strap_up $mb2b $mb2b_wires source] - p1_right
+hook $mb2b $mb2b_wires gate VCASP [lane VCASP]
+lassign [dict get $mb2a_wires gate] connector_left connector_right
+rect m1 $connector_left [expr {[dict get $mb2a top] + 0.1}] $connector_right [expr {[dict get $mb2b bottom] - 0.1}]
+
+lassign [dict get $mb2a_wires source] low high
+set x_sheet_top [expr {$low - 0.28}]
+set upper_drain [lindex [dict get $mb2b_wires drain] 0]
+set last [expr {[lindex [dict get $mb2a columns] end] - 0.2}]
+for {set x [expr {[lindex [dict get $mb2a columns] 0] + 0.2}]} {$x + 2.0 <= $last} {set x [expr {$x + 3.72}]} {
+    via via2 $x [expr {$low + 0.08}] [expr {$x + 2.0}] [expr {$high - 0.08}]
+    via via3 $x [expr {$low + 0.08}] [expr {$x + 2.0}] [expr {$high - 0.08}]
+    if {$x + 3.36 <= $last + 0.06} {
+        rect m3 [expr {$x + 2.36}] [expr {$x_sheet_top - 0.1}] [expr {$x + 3.36}] [expr {$upper_drain + 0.1}]
+    }
+}
+lassign [dict get $mb2b_wires source] low high
+rect m4 $x_sheet_left [expr {[lindex [dict get $mb2a_wires source] 0] + 0.02}] $p1_right [expr {$high + 0.3}]
+via via3 [expr {$x_sheet_left + 0.06}] [expr {$low + 0.08}] [expr {$p1_right - 0.06}] [expr {$high - 0.08}]
 
 set x_m2 152.0
 set m2 [mos XM2 $nfet $x_m2 $y_cascode $M2 viagr 100]
@@ -187,8 +245,9 @@ hook $m2 $m2_wires body VSS [expr {$y_cascode + 8}]
 
 # X sheet
 rect m3 [expr {[lindex $m1_columns 0] - 0.06}] 0.22 [expr {[lindex $m1_columns end-1] + 0.06}] 0.76
-strips $links 0.76 2.36
-rect m3 $x_sheet_left 2.36 $x_sheet_right [expr {$y_cascode - 0.22}]
+strips $links 0.76 $x_sheet_foot
+rect m3 $x_sheet_left $x_sheet_foot $x_sheet_right $x_sheet_top
+rect m3 [expr {$p1_right + 0.3}] $x_sheet_foot $x_sheet_right [expr {$y_cascode - 0.22}]
 
 # MB1, P1 sheet and S1 sheet
 set x_mb1 51.0
@@ -198,7 +257,7 @@ strap_up $mb1 $mb1_wires drain
 lassign [strap_up $mb1 $mb1_wires source] - s1_right
 hook $mb1 $mb1_wires gate VBPF [lane VBPF]
 hook $mb1 $mb1_wires body VDD [expr {$y_bleed + 7.5}]
-rect m3 $x_sheet_left [expr {$y_cascode + 0.22}] $p1_right [expr {$y_bleed - 0.22}]
+rect m3 $x_sheet_left [expr {[lindex [dict get $mb2b_wires drain] 1] + 0.38}] $p1_right [expr {$y_bleed - 0.22}]
 
 # RSB units and RL, tops on the VDD bus
 set rsb_ends {}

@@ -105,8 +105,8 @@ def lna_core():
                        "14 ohm in ten: bleed noise near 4kT/R, 0.25 V at code 63" if index == 1 else None)
     sheet.mos("plvt", "MB1", "P1", "VBPF", "S1", "VDD", 1200, 0.35, 150,
               "low Vt so the servo can reach 17 mA at slow, code 63")
-    sheet.mos("plvt", "MB2", "X", "VCASP", "P1", "P1", 1600, 0.35, 200,
-              "cascode in its own n-well, body on source")
+    sheet.mos("plvt", "MB2", "X", "VCASP", "P1", "P1", 1600, 0.35, 400,
+              "cascode in its own n-well, body on source; 4 um fingers keep the well near its ties")
 
     sheet.group("bleed mirror and cascode bias")
     sheet.resistor("r5", "RSP", "VDD", "SP", 8.67, "forty times the bleed degeneration, so SP copies S1")

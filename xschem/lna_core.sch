@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1420 320 0 0 {name=l63 lab=S1}
 C {devices/lab_pin.sym} 1420 380 0 0 {name=l64 lab=P1}
 C {devices/lab_pin.sym} 1420 350 0 0 {name=l65 lab=VDD}
 T {low Vt so the servo can reach 17 mA at slow, code 63} 1460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=MB2 L=0.35 W=1600 nf=200 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=MB2 L=0.35 W=1600 nf=400 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l66 lab=VCASP}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l67 lab=P1}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l68 lab=X}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l69 lab=P1}
-T {cascode in its own n-well, body on source} 1460 490 0 0 0.2 0.2 {}
+T {cascode in its own n-well, body on source; 4 um fingers keep the well near its ties} 1460 490 0 0 0.2 0.2 {}
 T {bleed mirror and cascode bias} 2100 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1150 0 0 {name=RSP L=8.67 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -1180 0 0 {name=l70 lab=VDD}

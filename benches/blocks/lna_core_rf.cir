@@ -49,5 +49,8 @@ let emf_gain_squared = onoise_spectrum / inoise_spectrum
 let added = (onoise_spectrum - onoise_rsource) / (emf_gain_squared * 4 * boltz * 290 * 50)
 let nf = 10 * log10(1 + added)
 echo nf_666_db = $&nf
+* every element's share, for the contributors that the post script lists
+set filetype=ascii
+write lna_core_noise.raw all
 .endc
 .end
