@@ -7,7 +7,7 @@ FREQUENCY = 666e6
 WINDOW = 0.4e-6
 
 # the tone's start in top.cir, and the periods that it runs before and through its window
-TONE_START = 7.3e-6
+TONE_START = 6.3e-6
 TONE_LEAD = 20 / FREQUENCY
 TONE_WINDOW = 40 / FREQUENCY
 

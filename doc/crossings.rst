@@ -70,7 +70,7 @@ Two earlier runs of the same configuration missed. At ss, 1.71 V and 85 C with h
 IREF tolerance
 --------------
 
-The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range. It was run once by make crossings on 2026-12-24 from commit 7476f34, on the schematics with the package, and its last line was ``SIGNOFF PASS siblna_iref``.
+The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range. It was run on 2026-12-25 with ``signoff run crossings/siblna_iref.toml`` (the second half of make crossings) from commit 247af3c, on the schematics with the package, and its last line was ``SIGNOFF PASS siblna_iref``.
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +82,18 @@ The search trims the core's current as a multiple of IREF, so an IREF off its 20
    * - ff, 1.89 V, -30 C, high R and C
      - 18 uA
      - 6 and 6
-     - 16.25 to 16.36
+     - 16.25 to 16.37
    * - ff, 1.89 V, -30 C, high R and C
      - 22 uA
      - 1 and 1
-     - 16.14 to 16.25
+     - 16.15 to 16.26
    * - ff, 1.71 V, 85 C, low R and C
      - 18 uA
      - 40 and 40
-     - 15.64 to 15.76
+     - 15.64 to 15.75
    * - ff, 1.71 V, 85 C, low R and C
      - 22 uA
      - 26 and 26
-     - 15.66 to 15.75
+     - 15.64 to 15.72
 
 The calibration absorbs IREF within 10% of 20 uA at both ends: the low end keeps one code in hand at 22 uA, and the high end 23 codes at 18 uA. The four crossings of the earlier run were not run again with the package.

@@ -242,7 +242,7 @@ The wiring resistance of each heavy and RF path, from the RC extraction, is in t
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and one row on the cell alone. The configurations of all four cells pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 31 of its 32 fingers, which LVS must report as a size mismatch. The figures in the table come from ``signoff run signoff/CELL.toml`` of the commit that carries this table, the same runs that CI makes. rf_buffer, bias_dac and gm_replica are extracted with resistance and capacitance (``parasitics = "rc"``), lna_core with capacitance only.
+Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures in the table come from the clean-clone CI run of commit 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it). The schematic figures beside them come from ``signoff sim --schematic`` of the same benches at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -256,24 +256,39 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a 1/200 diode at 22.5 uA (about 5.1 mA in the sink at tt)
      - at least -1.2 dB
      - -1.127 (tt), -1.106 (slow), -1.141 (fast)
-     - 8197 um2, ``SIGNOFF PASS rf_buffer: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
+     - 8197 um2, ``SIGNOFF PASS rf_buffer``
    * - ``signoff/bias_dac.toml``
      - dac_vb_current: a quarter of the current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, in a bench-side copy of two of MR's fingers under two of MRC's at VB and VCAS
      - 211 to 257 uA (234 uA within 10%)
-     - 247.1 (tt), 250.0 (slow), 251.9 (fast)
-     - 41905 um2, ``SIGNOFF PASS bias_dac: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
+     - 246.3 (tt), 242.2 (slow), 252.0 (fast)
+     - 41905 um2, ``SIGNOFF PASS bias_dac``
    * - ``signoff/gm_replica.toml``
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
-     - 69.4 (tt), 45.6 (slow), 10.21 (fast)
-     - 16854 um2, ``SIGNOFF PASS gm_replica: 5 passed; not applicable: lock, lef, rebuilt, goals``
+     - 59.67 (tt), 35.77 (slow), 19.84 (fast)
+     - 13836 um2, ``SIGNOFF PASS gm_replica``, fault caught
    * - ``signoff/lna_core.toml``
-     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of two of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
+     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of four of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
      - at most -8 dB
-     - -12.17 (tt), -12.80 (slow), -10.59 (fast)
-     - 197607 um2, ``SIGNOFF PASS lna_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults``
+     - -16.57 (tt), -17.48 (slow), -14.74 (fast)
+     - 198750 um2, ``SIGNOFF OPEN lna_core``: the three noise figure rows below stand in ``signoff/pending``; fault caught
+   * - ``signoff/lna_core.toml``
+     - core_gain_tt, _slow, _fast: core gain from the source EMF to OUT1, plus 6 dB, at 666 MHz with the bias of code 19, same bench
+     - the schematic's 15.60, 16.81 and 13.88 dB within 0.3 dB
+     - 15.41 (tt), 16.55 (slow), 13.79 (fast)
+     - met
+   * - ``signoff/lna_core.toml``
+     - core_nf_tt, _slow, _fast: noise figure of the core at 666 MHz, same bench
+     - the schematic's 3.51, 2.72 and 4.52 dB plus 0.2 dB
+     - 3.98 (tt), 3.21 (slow), 4.94 (fast)
+     - missed, pending
+   * - ``signoff/lna_core.toml``
+     - wiring_m1_source, wiring_gate_path, wiring_rl_drain, wiring_rl_vdd, wiring_bleed, at 85 C (fast)
+     - 0.3, 4, 1 and 1 ohm, 20 mV
+     - 0.060, 1.74, 0.081 and 0 ohm, 12.3 mV
+     - met
 
-The schematic gives 12.75 mV for replica_sign_change at fast and 235 uA for dac_vb_current at tt, so the drawn gm_replica loses 2.5 mV of its fast-corner margin and the drawn bias_dac gains 12 uA, most of it from the contact resistance in MR's fingers, which the bench's copy of MR does not have. The schematic gives -1.078, -1.051 and -1.098 dB for buffer_gain at tt, slow and fast, so the drawn rf_buffer loses 0.04 to 0.06 dB. Of that, 0.05 dB at tt is the contact resistance of MF's sources inside the generated device. The wiring capacitance from RFOUT to VBUF (16 fF) costs another 0.09 dB, because VBUF comes from a diode with no decoupling and the sink turns the coupled signal into output current, and the resistance of the wiring recovers part of it. The body path costs under 0.005 dB with the guard rings tied on three sides. With the rings tied on the right-hand side only, it cost 0.11 dB at MS and 0.03 dB at MF, and the row was missed at every corner (-1.271 dB at tt). The drain junction couples RFOUT into MS's body, whose transconductance then loads the output, and MF's body lags its source.
+The schematic gives 23.82 mV for replica_sign_change at fast and 234.0 uA for dac_vb_current at tt, so the drawn gm_replica loses 4.0 mV of its fast-corner margin and the drawn bias_dac gains 12.3 uA, most of it from the contact resistance in MR's fingers, which the bench's copy of MR does not have. The schematic gives -1.078, -1.051 and -1.098 dB for buffer_gain at tt, slow and fast, so the drawn rf_buffer loses 0.04 to 0.06 dB. Of that, 0.05 dB at tt is the contact resistance of MF's sources inside the generated device. The wiring capacitance from RFOUT to VBUF (16 fF) costs another 0.09 dB, because VBUF comes from a diode with no decoupling and the sink turns the coupled signal into output current, and the resistance of the wiring recovers part of it. The body path costs under 0.005 dB with the guard rings tied on three sides. With the rings tied on the right-hand side only, it cost 0.11 dB at MS and 0.03 dB at MF, and the row was missed at every corner (-1.271 dB at tt). The drain junction couples RFOUT into MS's body, whose transconductance then loads the output, and MF's body lags its source.
 
 Wiring for current and RF
 -------------------------

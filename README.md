@@ -119,6 +119,6 @@ Run the tests of the measurement code and the logic's co-simulation:
 
     make test
 
-`make model` compiles the Verilog-A model, `make logic` runs the logic's two testbenches and `make flow` hardens the logic. `make signoff` runs every bench at every corner and the mismatch samples, and `make bench BENCH=gain CORNER=slow` runs one bench at one corner. Each command bench's ngspice deck is a file in `benches/` (trim.cir, gain.cir, nf.cir and so on); its script copies the deck into the run folder and completes it with a generated corner.inc, which includes the corner's header and netlist, `spice/siblna.spice` and `spice/siblna_cal.spice` and sets parameters such as the trim code. The top and power benches measure 3.6 us after DONE and fail when M1's gate or OUT1 moves by 1 mV or more across their window. The top bench's 666 MHz tone starts at 7.3 us, after the latest settling window has closed, and its gain is read over 40 periods from 20 periods after its start; the bench also fails when RFOUT holds more than 1% of the tone's amplitude at 666 MHz in the 40 periods before it starts. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`.
+`make model` compiles the Verilog-A model, `make logic` runs the logic's two testbenches and `make flow` hardens the logic. `make signoff` runs every bench at every corner and the mismatch samples, and `make bench BENCH=gain CORNER=slow` runs one bench at one corner. Each command bench's ngspice deck is a file in `benches/` (trim.cir, gain.cir, nf.cir and so on); its script copies the deck into the run folder and completes it with a generated corner.inc, which includes the corner's header and netlist, `spice/siblna.spice` and `spice/siblna_cal.spice` and sets parameters such as the trim code. The top and power benches measure 3.6 us after DONE and fail when M1's gate or OUT1 moves by 1 mV or more across their window. The whole-circuit transients ramp VDD and IREF in 0.5 us and release RST_N at 1 us. The top bench's 666 MHz tone starts at 6.3 us, after the latest settling window has closed, and its gain is read over 40 periods from 20 periods after its start; the bench also fails when RFOUT holds more than 1% of the tone's amplitude at 666 MHz in the 40 periods before it starts. The measurements are Python (numpy, scipy and scikit-rf) in `siblna_meas/`.
 
 `make layout` draws the four cells into `build/layout/`, `make layout-png` redraws the pictures in `doc/layout/`, and `make schematics` types out the four leaf schematics again. After a whole `make signoff`, `make datasheet` redraws the plots in `doc/datasheet/` (matplotlib) and the results table of `doc/datasheet.md` from that run, and writes Touchstone files of the trimmed circuit at each corner into `build/datasheet/`. Outside CI, `make crossings` runs the shortest bench of each block at four crossings of the specification's ranges (recorded in `doc/crossings.rst`), `make linearity-check` runs a two-tone and a compression sweep on the transistors against the model (recorded in `doc/model.md`), and `make strongarm-check` sweeps the comparator's decision time, kickback and offset over corners and 20 mismatch seeds.
