@@ -58,9 +58,6 @@ xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN C
 
 .save v(RST_N) v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CMP)
 .save v(xdut.xrep.VGA) v(xdut.xrep.VGB) v(xdut.VB)
-* KLU solves this transient about 1.4 times faster than Sparse, with the same code and
-* DONE time at tt; ngspice's noise analysis refuses KLU, so the AC and noise decks keep Sparse
-.options klu
 .control
 tran 0.2n 7.85u 0 1n
 write search.raw

@@ -22,9 +22,6 @@ xlogic CAL_CLK RST_N CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN DONE siblna_
 xdut VDD VSS PAD RFOUT IREF CAL_CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CAL_EN CMP siblna
 
 .save v(RST_N) v(DONE) v(CAL_EN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
-* KLU solves this transient about 1.4 times faster than Sparse, with the same code and
-* DONE time at tt; ngspice's noise analysis refuses KLU, so the AC and noise decks keep Sparse
-.options klu
 .control
 tran 0.2n 2.4u 0 1n
 write trim.raw

@@ -151,17 +151,17 @@ The four drawn cells were read again on their RC extraction, with every bench on
      - M1's sources reached VSS through one 0.44 um metal 4 track and single-cut risers, 51 ohm by RC extraction, so the core current fell to 1.7 mA.
      - high
      - M1's source strap is cut up to a metal 3 sheet along its whole length and drops onto an 8 um VSS bus on metal 3, 4 and 5 with the VSS port over M1. Long cut arrays are laid in 2.5 um pieces, because Magic takes one array as one node. Every heavy net of the four cells is drawn for its current.
-     - lna_core's row ``wiring_m1_source`` (at most 0.3 ohm): 0.060 ohm of wiring at 85 C, 0.378 ohm with M1's own contacts; the wiring table of ``doc/layout.rst``
+     - lna_core's row ``wiring_m1_source`` (at most 0.3 ohm): 0.060 ohm of wiring at 85 C, 0.378 ohm with M1's own contacts; the wiring table of ``doc/layout.rst``; ``core_gain_tt``, ``_slow`` and ``_fast`` on the RC extraction (15.41, 16.55 and 13.79 dB, each within 0.3 dB of the schematic), and the layout fault ``m1_source_narrow`` (M1's sources on one cut and a 0.44 um track), which takes ``core_gain_tt`` out of its window
    * - F10
      - The gate path from CIN to M1 was 55 to 74 ohm, plus about 11 ohm of gate poly, and the noise figure rose to 6.05 dB.
      - high
      - CIN and CF lie under the VSS bus with their plates on G joined into one metal 3 sheet, which reaches M1's lower gate row on metal 2 strips and the upper row on metal 4 links. M1 is in 4 um fingers, and a poly comb contacts every inner finger at both ends, so its poly is 1.06 ohm by hand.
-     - ``wiring_gate_path`` (at most 4 ohm): 1.74 ohm; ``core_nf_*`` on the RC extraction, which stand in ``signoff/pending`` (4.32 dB at tt against 3.71 dB, from body resistance, not from the gate path)
+     - ``wiring_gate_path`` (at most 4 ohm): 1.74 ohm; ``core_nf_*`` on the RC extraction, which stand in ``signoff/pending`` (3.98 dB at tt against 3.71 dB; 13.6% of F - 1 is the noise of the extracted wiring, gate poly and body resistance, 5.3% of it the gate path and poly, as ``lna_core_rf`` lists)
    * - F11
      - RL's wiring (65 and 43 ohm) and the replica loads' (40 and 15 ohm) differed, and the bleed dropped about 0.8 V at code 63.
      - high
      - RL sits over M2 on the cell's edge, joined by metal 3, with its upper ends on the VDD bus. The replica's loads sit over their own cascodes, drawn alike for A and B. The bleed runs on metal 3 sheets the full width of the rows.
-     - ``wiring_rl_drain``, ``wiring_rl_vdd`` (at most 1 ohm) and ``wiring_bleed`` (at most 20 mV): 0.081 ohm, 0 ohm and 9.5 mV; replica loads 0.286 ohm for A and B alike
+     - ``wiring_rl_drain``, ``wiring_rl_vdd`` (at most 1 ohm) and ``wiring_bleed`` (at most 20 mV): 0.081 ohm, 0 ohm and 12.3 mV; replica loads 0.286 ohm for A and B alike
    * - F12
      - siblna had no decoupling and every bench an ideal ground; with 1 nH on VDD and VSS K fell to -0.40.
      - high

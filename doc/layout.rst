@@ -242,7 +242,7 @@ The wiring resistance of each heavy and RF path, from the RC extraction, is in t
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures in the table come from the clean-clone CI run of commit 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it). The schematic figures beside them come from ``signoff sim --schematic`` of the same benches at that commit.
+Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures in the table come from the clean-clone CI run of commit 7c81348, which gave the same figures as that of 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it). The schematic figures beside them come from ``signoff sim --schematic`` of the same benches at that commit.
 
 .. list-table::
    :header-rows: 1

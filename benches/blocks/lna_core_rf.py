@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """The largest noise contributors of lna_core_rf.cir's noise figure, from the noise plot that it writes.
 
+On the schematic each drawn device is one instance.
+
 Magic's RC extraction gives every finger its own device and every piece of wiring
 its own resistor (Rw...), each on nodes named NET__piece. Fingers are summed by
 their model and their nets, and wiring by its net, so that the list names the
@@ -17,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from siblna_meas.netlist import device_label, instances  # noqa: E402
+from siblna_meas.netlist import device_label, logical_lines  # noqa: E402
 from siblna_meas.noise import device_noise  # noqa: E402
 from siblna_meas.spice import read_raw  # noqa: E402
 
@@ -28,6 +30,24 @@ COUNT = 8
 
 def net(node):
     return node.split("__")[0].lower()
+
+
+def kit_devices(text):
+    """The kit devices of CELL, {name: (model, nodes)}, read so that quoted expressions
+    among a schematic's parameters cannot be taken for the model."""
+    found = {}
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == CELL
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1] in "xX":
+            models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+            if models:
+                found[words[0].lower()] = (words[models[0]].lower(), [node.lower() for node in words[1:models[0]]])
+    return found
 
 
 def wiring_nets(text):
@@ -56,9 +76,9 @@ def main():
     devices = device_noise(densities)
     if SOURCE not in devices:
         raise ValueError(f"no noise printed for the source {SOURCE}")
-    cells = instances(netlist)
-    if CELL not in cells:
-        raise ValueError(f"{CELL} is not in the extracted netlist")
+    cell = kit_devices(netlist)
+    if not cell:
+        raise ValueError(f"no kit device of {CELL} in the netlist")
     wiring = wiring_nets(netlist)
 
     groups = defaultdict(float)
@@ -70,8 +90,8 @@ def main():
         if len(names) == 2 and names[0] == "xcore":
             if names[1] in wiring:
                 label = f"wiring of {wiring[names[1]]}"
-            elif names[1] in cells[CELL]:
-                model, nodes = cells[CELL][names[1]]
+            elif names[1] in cell:
+                model, nodes = cell[names[1]]
                 label = device_label(model, [net(node) for node in nodes])
         groups[label] += value
 
