@@ -136,7 +136,7 @@ The first landed schematic was read again with short runs of its benches, and ei
 Review of the drawn cells
 -------------------------
 
-The four drawn cells were read again on their RC extraction, with every bench on an ideal ground, and five faults were found (F9 to F13). The figures below come from ``signoff run`` of each cell's own configuration and from ``benches/blocks/wiring.py`` on each cell's RC extraction at 85 C, both at the commit that adds this table; the whole-circuit figures come from ``signoff sim signoff/siblna.toml`` runs of single benches at that commit.
+The four drawn cells were read again on their RC extraction, with every bench on an ideal ground, and five faults were found (F9 to F13). The cells' figures below come from ``signoff run`` of each cell's own configuration in the clean-clone CI runs of commits 247af3c and 7c81348, which agree, and from ``benches/blocks/wiring.py`` on each cell's RC extraction at 85 C on the same drawing. The stability figures of F12 come from ``signoff sim signoff/siblna.toml stability`` on the schematics at the commit that first added the package; the same row was met on the extracted cells in the CI run of 247af3c, whose figures were not kept.
 
 .. list-table::
    :header-rows: 1

@@ -63,6 +63,8 @@ Every whole-circuit bench (top, trim, gain, s11, nf, stability, power, search an
 
 The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. With the package, single-bench runs (`signoff sim signoff/siblna.toml gain --samples 0`) on the extracted cells of the commit that adds this section gave trimmed gains of 16.01 to 16.14 dB at tt (code 13), 16.15 to 16.25 dB at slow (code 6) and 15.68 to 15.88 dB at fast (code 26), inside the project's own window of 15.5 to 16.5 dB (rows `gain_centred_min` and `gain_centred_max`).
 
+The clean-clone CI run of commit 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` with the package but one: `gain_drift` ran past its time-out at every corner (doc/design_notes.rst, "Whole-circuit run past its time-outs"). In that run the tone gain from power-up was 16.11, 16.22 and 15.83 dB at tt, slow and fast. The drawn cells' own rows are in `doc/layout.rst`; on its RC extraction lna_core meets its gain rows (15.41, 16.55 and 13.79 dB) and misses its noise figure rows (3.98, 3.21 and 4.94 dB against 3.71, 2.92 and 4.72), which stand in `signoff/pending`. The results table below has not yet been drawn again from a whole run with the package.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/siblna.toml` of commit fc334c8, before the package, the decoupling and the rewiring above, made by `.ci/run` on a clean clone (its last line was SIGNOFF PASS siblna; later commits change documents and comments only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
