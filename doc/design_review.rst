@@ -136,7 +136,7 @@ The first landed schematic was read again with short runs of its benches, and ei
 Review of the drawn cells
 -------------------------
 
-The four drawn cells were read again on their RC extraction, with every bench on an ideal ground, and five faults were found (F9 to F13). The cells' figures below come from ``signoff run`` of each cell's own configuration in the clean-clone CI runs of commits 247af3c and 7c81348, which agree, and from ``benches/blocks/wiring.py`` on each cell's RC extraction at 85 C on the same drawing. The stability figures of F12 come from ``signoff sim signoff/siblna.toml stability`` on the schematics at the commit that first added the package; the same row was met on the extracted cells in the CI run of 247af3c, whose figures were not kept.
+The four drawn cells were read again on their RC extraction, with every bench on an ideal ground, and five faults were found (F9 to F13). The cells' figures below come from ``signoff run`` of each cell's own configuration in the clean-clone CI runs of commits 247af3c and 7c81348, which agree, and from ``benches/blocks/wiring.py`` on each cell's RC extraction at 85 C on the same drawing. The whole-circuit figures of F12 and F13 come from the clean-clone CI run of 6a33c5b, on the extracted cells with capacitance only, and the schematic K from ``signoff sim signoff/siblna.toml stability --schematic`` at the commit that first added the package.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,9 @@ The four drawn cells were read again on their RC extraction, with every bench on
      - siblna had no decoupling and every bench an ideal ground; with 1 nH on VDD and VSS K fell to -0.40.
      - high
      - ``spice/package.spice`` (1 nH and 0.1 ohm on VDD, 0.2 nH and 0.05 ohm on VSS, 1 nH and a 0.2 pF pad on RFIN) in the top, trim, gain, s11, nf, stability, power, search and gain_drift benches. 182 pF of MOS decoupling in 24 units, each damped by two 107 ohm resistors, puts the supply resonance near 380 MHz with a peak of 3.8 ohm. The stability bench's output port sits on the die's VSS behind a bias tee with a 1 kohm feed. The model bench stays on an ideal supply, and its model carries no package.
-     - stability with the package: K at least 6.09 (slow), 6.29 (tt), 6.64 (fast) on the schematics; gain, s11, nf, top and power with the package
+     - ``rollett_k`` and ``rollett_delta`` with the package on the extracted cells (capacitance only) in the clean-clone CI run of 6a33c5b: K at least 8.29, 7.85 and 8.77 and |Delta| at most 0.543, 0.559 and 0.522 at tt, slow and fast (6.29, 6.09 and 6.64 for K on the schematics); gain, s11, nf, top and power with the package in the same run, the tone gain 16.10, 16.22 and 15.83 dB
    * - F13
      - The model fits RF and CF as one series pair and folds the X-to-G coupling into it, which accounts for 0.63 dB of its IIP3 optimism.
      - medium
      - Not fixed here. The model's feedback branch is the next piece of work.
-     - model_gain_agreement, ``make linearity-check``
+     - ``model_gain_agreement`` in the clean-clone CI run of 6a33c5b: 0.056, 0.014 and 0.229 dB at tt, slow and fast; ``make linearity-check`` was not run again here

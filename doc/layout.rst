@@ -295,7 +295,7 @@ Wiring for current and RF
 
 Every net that carries more than about 0.5 mA, and every RF net, is drawn for its current at code 63 and 85 C and for a resistance budget, with cut arrays at every change of layer. The kit's ratings (tech LEF, average at 90 C) are 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, 10.17 mA/um on metal 5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA for one cut of mcon, via 1, via 2, via 3 and via 4. Magic's resistance extraction takes one contact area as one node, so ``via`` lays a long array in pieces at most 2.5 um long.
 
-The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (``signoff run signoff/lna_core.toml`` for lna_core, and ``signoff extract`` with the bench run by hand for the other three cells, on the drawing of the commit that carries this table), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
+The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (for lna_core, its rows in the clean-clone CI runs of 247af3c, 7c81348 and 6a33c5b, which agree; for the other three cells, ``signoff extract`` at 247af3c with the bench run by hand; the cells have not changed since), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +330,11 @@ The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction 
      - metal 3 sheets the full width of the rows between RSB, MB1, MB2 and M1
      - 12.3 mV (56.2)
      - 20 mV
+   * - lna_core, MB2's two rows: X to the upper row's drains, the lower row's sources to P1
+     - 8.5 mA each (half of the bleed)
+     - 34 metal 3 strips 1 um wide between 34 islands of via 2 and via 3, each 2 um long, and a metal 4 plate down on the P1 sheet; 4144 via 2 and 1840 via 3 cuts over the two rows, counted in the GDS
+     - inside the bleed drop above
+     - 231 mA on the strips, 0.25 mA an island against 0.48 mA for one cut
    * - gm_replica, VSS port to leg A's and leg B's sources
      - 5 mA each
      - metal 2 sheet into the VSS bus
@@ -366,11 +371,11 @@ The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction 
      - 0.072, 0.229 and 0.019 ohm (1.067, 1.889, 0.697)
      -
 
-The wiring meets every budget. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
+The wiring meets every budget, and every net in the table is inside the kit's rating at its current. The last column of MB2's row gives the rating where the budget column of the others gives the resistance budget, since that path's resistance is part of the bleed's. The body tap stripes over M1 and the tied sides of MB2's rings carry only junction leakage. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
 
 The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm.
 
-On the RC extraction (``signoff run signoff/lna_core.toml`` on the drawing of the commit that carries this text) the core's gain at 666 MHz is 15.41, 16.55 and 13.79 dB at tt, slow and fast, against 15.60, 16.81 and 13.88 dB on the schematic, and its rows are met. Its noise figure is 3.98, 3.21 and 4.94 dB against 3.51, 2.72 and 4.52 dB, and its three rows stand in ``signoff/pending``. At tt 13.6% of F - 1 is the noise of the extracted resistance: the gate path and gate poly 5.3% and VSS 3.3% lead the list that ``lna_core_rf`` prints, after M1 (42%), RF (15%) and the bench's follower. Without it the figure would be 3.62 dB. The gate path meets its 4 ohm budget, but that budget alone allows about 0.2 dB, the whole of the row's margin over the schematic.
+On the RC extraction (``signoff run signoff/lna_core.toml`` in the same CI runs) the core's gain at 666 MHz is 15.41, 16.55 and 13.79 dB at tt, slow and fast, against 15.60, 16.81 and 13.88 dB on the schematic, and its rows are met. Its noise figure is 3.98, 3.21 and 4.94 dB against 3.51, 2.72 and 4.52 dB, and its three rows stand in ``signoff/pending``. At tt 13.6% of F - 1 is the noise of the extracted resistance: the gate path and gate poly 5.3% and VSS 3.3% lead the list that ``lna_core_rf`` prints in those runs, after M1 (42%), RF (15%) and the bench's follower. Without it the figure would be 3.62 dB, worked out by hand from that share. The gate path meets its 4 ohm budget, but that budget alone allows about 0.2 dB, the whole of the row's margin over the schematic.
 
 The gain was first lost to body resistance. Magic extracts each finger's body through the p-well, or the n-wells of the bleed devices, to the guard ring, and the drain junctions couple X into it. With one tap stripe under M1's guard ring the gain was 14.73 dB at tt. The stripe over M1's upper gate row, MB2's two rows with rings tied on three sides, and the stripes' cuts laid in pieces over continuous local interconnect brought it to 15.41 dB. The layout fault ``m1_source_narrow`` (M1's sources on one via 2 cut and a 0.44 um metal 3 track) takes core_gain_tt out of its window and is caught.
 

@@ -63,7 +63,7 @@ Every whole-circuit bench (top, trim, gain, s11, nf, stability, power, search an
 
 The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. With the package, single-bench runs (`signoff sim signoff/siblna.toml gain --samples 0`) on the extracted cells of the commit that adds this section gave trimmed gains of 16.01 to 16.14 dB at tt (code 13), 16.15 to 16.25 dB at slow (code 6) and 15.68 to 15.88 dB at fast (code 26), inside the project's own window of 15.5 to 16.5 dB (rows `gain_centred_min` and `gain_centred_max`).
 
-The clean-clone CI run of commit 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` with the package but one: `gain_drift` ran past its time-out at every corner (doc/design_notes.rst, "Whole-circuit run past its time-outs"). In that run the tone gain from power-up was 16.11, 16.22 and 15.83 dB at tt, slow and fast. The drawn cells' own rows are in `doc/layout.rst`; on its RC extraction lna_core meets its gain rows (15.41, 16.55 and 13.79 dB) and misses its noise figure rows (3.98, 3.21 and 4.94 dB against 3.71, 2.92 and 4.72), which stand in `signoff/pending`. The results table below has not yet been drawn again from a whole run with the package.
+The clean-clone CI run of commit 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` with the package but one: `gain_drift` ran past its time-out at every corner (doc/design_notes.rst, "Whole-circuit run past its time-outs"). In that run, on the extracted cells with capacitance only, the tone gain from power-up was 16.11, 16.22 and 15.83 dB at tt, slow and fast. The clean-clone CI run of 6a33c5b, with RST_N released at 1 us, gave 16.10, 16.22 and 15.83 dB, codes 13, 6 and 26, a noise figure of 3.42, 2.94 and 3.87 dB, K of at least 7.85 and 27.8 mW at tt, on the same extraction. The drawn cells' own rows are in `doc/layout.rst`; in the CI runs of 247af3c and 6a33c5b, on its RC extraction, lna_core meets its gain rows (15.41, 16.55 and 13.79 dB) and misses its noise figure rows (3.98, 3.21 and 4.94 dB against 3.71, 2.92 and 4.72), which stand in `signoff/pending`. The results table below has not yet been drawn again from a whole run with the package.
 
 ## Results
 
