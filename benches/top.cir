@@ -13,8 +13,8 @@ vreset reset_drive 0 pwl(0 0 1u 0 1.0002u {vdd})
 rreset reset_drive RST_N 100
 
 * tone from the 50 ohm source once the latest settling window has closed, so that
-* the calibration and the settling check run without it; mixer load
-vsource source 0 dc 0 sin(0 20m 666meg 6.3u)
+* the calibration and the settling check run without it (tone_start from top.py); mixer load
+vsource source 0 dc 0 sin(0 20m 666meg {tone_start})
 rsource source RFIN 50
 cmixer RFOUT VSS 1p
 rmixer RFOUT VSS 1k

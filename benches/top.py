@@ -6,7 +6,8 @@ from siblna_meas.tone import tone_amplitude, tone_gain_db
 FREQUENCY = 666e6
 WINDOW = 0.4e-6
 
-# the tone's start in top.cir, and the periods that it runs before and through its window
+# the tone's start, which top.cir takes as a parameter, and the periods that it runs
+# before and through its window
 TONE_START = 6.3e-6
 TONE_LEAD = 20 / FREQUENCY
 TONE_WINDOW = 40 / FREQUENCY
@@ -16,7 +17,7 @@ SPUR_LIMIT = 0.01
 
 
 def measure(corner):
-    corner.run("top", timeout_s=LONG_RUN_S)
+    corner.run("top", timeout_s=LONG_RUN_S, tone_start=TONE_START)
     vectors = corner.raw("top.raw")
     result = search_result(corner, vectors)
     t, rfin, rfout = vectors["time"], vectors["v(rfin)"], across_load(vectors)

@@ -143,4 +143,7 @@ Power-up transient past the time limit
    In the clean-clone CI run of the package and decoupling, the top bench's transient on the extracted cells reached 6.49 of its 7.25 us in the 900 s that the bench allowed ngspice, on a machine that a crossings run shared. All three corners stood near 6.5 us. The top and power benches now give ngspice 1740 s, inside the bench's 30 minutes. Shortening the run itself is the lasting fix.
 
 Whole-circuit run past its time-outs
-   The clean-clone CI run of commit 247af3c took 108 minutes, and ``gain_drift`` failed at every corner: its three trims from power-up ran one after another for 6.3 minutes each on a loaded machine, past the bench's 20 minutes. The trim transient had grown with the rewired cells (lna_core alone is 1028 extracted devices) and the package, and the whole-circuit run spent 76 minutes on its rows and 19 on its faults. The power-up benches (trim, top, power) now ramp VDD and IREF in 0.5 us and release RST_N at 1 us instead of 2 us, which in the clean-clone CI run of 6a33c5b found the same codes (13, 6 and 26 at tt, slow and fast) and tone gains within 0.002 dB of those of 247af3c (16.10, 16.22 and 15.83 dB), and ``gain_drift`` has 30 minutes. ngspice's KLU solver ran the trim at tt in 281 s against 404 s with the same code (ngspice on copies of that CI run's tt folder of ``gain``, on an otherwise idle machine), and the CI run of commit 7c81348 with it finished its rows in 42 minutes, but its trim at tt and 85 C stopped at 1.25 us with a time step too small on the package's VDD wire, where Sparse runs through; on lna_core's RC netlist KLU also gave a core current 1.6% apart from Sparse's, and the noise analysis refuses it. Every deck stays on Sparse. Dropping the 1 ns step limit made the trim slower (26483 points against 12175). Listing the benches longest first in the configuration changes nothing, since signoff starts the runs in the order of the rows.
+   The clean-clone CI run of commit 247af3c took 108 minutes, and ``gain_drift`` failed at every corner: its three trims from power-up ran one after another for 6.3 minutes each on a loaded machine, past the bench's 20 minutes. The trim transient had grown with the rewired cells (lna_core alone is 1028 extracted devices) and the package, and the whole-circuit run spent 76 minutes on its rows and 19 on its faults. The power-up benches (trim, top, power) now ramp VDD and IREF in 0.5 us and release RST_N at 1 us instead of 2 us, which in the clean-clone CI run of 6a33c5b found the same codes (13, 6 and 26 at tt, slow and fast) and tone gains within 0.002 dB of those of 247af3c (16.10, 16.22 and 15.83 dB), and ``gain_drift`` has 30 minutes. ngspice's KLU solver ran the trim at tt in 281 s against 404 s with the same code (ngspice on copies of that CI run's tt folder of ``gain``, on an otherwise idle machine), and the CI run of commit 7c81348 with it finished its rows in 42 minutes, but its trim at tt and 85 C stopped at 1.25 us with a time step too small on the package's VDD wire, where Sparse runs through; on lna_core's RC netlist KLU also gave a core current 1.6% apart from Sparse's, and the noise analysis refuses it. Every deck stays on Sparse. Dropping the 1 ns step limit, tried with KLU, made the trim slower (26483 points against 12175). Listing the benches longest first in the configuration changes nothing, since signoff starts the runs in the order of the rows.
+
+Schematic devices named by a fragment of an expression
+   The first contributor list of ``lna_core_rf`` on the schematic named M1 "w' g to x": the shared instance reader took the last word without an equals sign as the model, and xschem writes quoted area expressions with spaces (``ad='int((nf+1)/2) * W/nf * 0.29'``). The reader now drops quoted and braced values before it splits a line.

@@ -44,17 +44,15 @@ proc via {cut x1 y1 x2 y2} {
     }
     set gap [dict get {mcon 0.19 via1 0.17 via2 0.2 via3 0.2 via4 0.8} $cut]
     set across [expr {$right - $left >= $top - $bottom}]
-    set start [expr {$across ? $left : $bottom}]
-    set length [expr {$across ? $right - $left : $top - $bottom}]
-    set pieces [expr {$cut eq "mcon" ? 1 : max(1, int(ceil(($length + $gap) / (2.5 + $gap))))}]
-    set step [expr {($length + $gap) / $pieces}]
-    for {set piece 0} {$piece < $pieces} {incr piece} {
-        set low [expr {$start + $piece * $step}]
-        set high [expr {$low + $step - $gap}]
+    set low [expr {$across ? $left : $bottom}]
+    set high [expr {$across ? $right : $top}]
+    set longest [expr {$cut eq "mcon" ? $high - $low : 2.5}]
+    foreach piece [pieces $low $high $longest $gap] {
+        lassign $piece start end
         if {$across} {
-            rect $cut $low $bottom $high $top
+            rect $cut $start $bottom $end $top
         } else {
-            rect $cut $left $low $right $high
+            rect $cut $left $start $right $end
         }
     }
 }
@@ -599,16 +597,16 @@ proc ring_to_source {geometry wires} {
     rect m2 [lindex $columns end] $low [expr {$ring + 0.19}] $high
 }
 
-# Spans at most 2 um long with 0.3 um gaps from x1 to x2. Magic's
+# Spans at most longest um long, gap um apart, from x1 to x2. Magic's
 # resistance extraction takes one contact area as one node at one point, so
-# a long row of tap contacts is drawn in such pieces.
-proc pieces {x1 x2} {
-    set count [expr {max(1, int(ceil(($x2 - $x1 + 0.3) / 2.3)))}]
-    set step [expr {($x2 - $x1 + 0.3) / $count}]
+# long rows of cuts are drawn in such pieces.
+proc pieces {x1 x2 {longest 2.0} {gap 0.3}} {
+    set count [expr {max(1, int(ceil(($x2 - $x1 + $gap) / ($longest + $gap))))}]
+    set step [expr {($x2 - $x1 + $gap) / $count}]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
         set left [expr {$x1 + $k * $step}]
-        lappend result [list $left [expr {$left + $step - 0.3}]]
+        lappend result [list $left [expr {$left + $step - $gap}]]
     }
     return $result
 }

@@ -4,6 +4,7 @@ from collections import defaultdict
 KIT_MODEL = re.compile(r"^sky130_fd_pr__(\w+)$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+QUOTED = re.compile(r"'[^']*'|\{[^}]*\}")
 
 
 def logical_lines(text):
@@ -41,7 +42,8 @@ def instances(text):
             continue
         if cell is None or line[0] not in "xX":
             continue
-        words = [word for word in line.split() if "=" not in word]
+        # xschem writes expressions with spaces as quoted or braced values
+        words = [word for word in QUOTED.sub("''", line).split() if "=" not in word]
         if len(words) < 3:
             raise ValueError(f"instance line without nodes and model: {line}")
         cells[cell][words[0].lower()] = (words[-1].lower(), [node.lower() for node in words[1:-1]])

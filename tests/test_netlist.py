@@ -50,3 +50,10 @@ def test_unclosed_or_garbled_netlists_fail():
         instances("+ w=1\n")
     with pytest.raises(ValueError):
         instances(".subckt a x\nX0\n.ends\n")
+
+
+def test_quoted_expressions_are_not_taken_for_the_model():
+    cells = instances(".subckt core x g vss\n"
+                      "XM1 x g vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=640 nf=160 "
+                      "ad='int((nf+1)/2) * W/nf * 0.29' pd={2 * W} m=1\n.ends\n")
+    assert cells["core"]["xm1"] == ("sky130_fd_pr__nfet_01v8", ["x", "g", "vss", "vss"])

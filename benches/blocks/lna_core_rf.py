@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from siblna_meas.netlist import device_label, logical_lines  # noqa: E402
+from siblna_meas.netlist import device_label, instances, logical_lines  # noqa: E402
 from siblna_meas.noise import device_noise  # noqa: E402
 from siblna_meas.spice import read_raw  # noqa: E402
 
@@ -32,32 +32,12 @@ def net(node):
     return node.split("__")[0].lower()
 
 
-def kit_devices(text):
-    """The kit devices of CELL, {name: (model, nodes)}, read so that quoted expressions
-    among a schematic's parameters cannot be taken for the model."""
-    found = {}
-    inside = False
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == CELL
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][:1] in "xX":
-            models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
-            if models:
-                found[words[0].lower()] = (words[models[0]].lower(), [node.lower() for node in words[1:models[0]]])
-    return found
-
-
 def wiring_nets(text):
     """The net of each extracted wiring resistor in CELL, {name: net}."""
     nets = {}
     inside = False
-    for line in text.splitlines():
+    for line in logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == CELL
         elif words[0].lower() == ".ends":
@@ -76,9 +56,9 @@ def main():
     devices = device_noise(densities)
     if SOURCE not in devices:
         raise ValueError(f"no noise printed for the source {SOURCE}")
-    cell = kit_devices(netlist)
+    cell = instances(netlist).get(CELL)
     if not cell:
-        raise ValueError(f"no kit device of {CELL} in the netlist")
+        raise ValueError(f"no instance of {CELL} in the netlist")
     wiring = wiring_nets(netlist)
 
     groups = defaultdict(float)
