@@ -49,8 +49,8 @@ Lengths are in um. Wires land on the 5 nm grid and device origins on the 10 nm g
      - single cuts from metal 1 on a guard ring up to metal 4
    * - ``comb GEOMETRY``
      - a poly bar along both gate contact rows with a contact on every inner finger, so that each finger under L 0.26 um is reached from both ends
-   * - ``pieces x1 x2``
-     - the spans, at most 2 um long and 0.3 um apart, in which a row of contacts is laid
+   * - ``pieces x1 x2 [LONGEST GAP]``
+     - the spans, at most LONGEST long (2 um) and GAP apart (0.3 um), in which ``via``, ``tap_stripe`` and ``ring_side`` lay a row of cuts
    * - ``tap_stripe x1 x2 y``
      - a p-tap stripe 0.17 um high, its mcon in pieces under one continuous strip of local interconnect
    * - ``ring_side x1 x2 y``
