@@ -61,41 +61,39 @@ The model is described in `doc/model.md`, the logic's testbenches and flow in `d
 
 Every whole-circuit bench (top, trim, gain, s11, nf, stability, power, search and gain_drift) runs the die on the package model in `spice/package.spice`: 1 nH and 0.1 ohm on VDD, 0.2 nH and 0.05 ohm on VSS (an exposed pad or several down-bonds), and 1 nH with a 0.2 pF pad on RFIN. The mixer load returns to the die's VSS, and gain is taken across it from the RFIN pin. lna_core and rf_buffer carry 182 pF of MOS decoupling from VDD to VSS in 24 units, each damped by two 107 ohm resistors, which places the supply resonance with the VDD wire near 380 MHz with a Q near 1. The model bench and the linearity check still run on an ideal supply.
 
-The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. With the package, single-bench runs (`signoff sim signoff/siblna.toml gain --samples 0`) on the extracted cells of the commit that adds this section gave trimmed gains of 16.01 to 16.14 dB at tt (code 13), 16.15 to 16.25 dB at slow (code 6) and 15.68 to 15.88 dB at fast (code 26), inside the project's own window of 15.5 to 16.5 dB (rows `gain_centred_min` and `gain_centred_max`).
-
-The clean-clone CI run of commit 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` with the package but one: `gain_drift` ran past its time-out at every corner (doc/design_notes.rst, "Whole-circuit run past its time-outs"). In that run, on the extracted cells with capacitance only, the tone gain from power-up was 16.11, 16.22 and 15.83 dB at tt, slow and fast. The clean-clone CI run of 6a33c5b, with RST_N released at 1 us, gave 16.10, 16.22 and 15.83 dB, codes 13, 6 and 26, a noise figure of 3.42, 2.94 and 3.87 dB, K of at least 7.85 and 27.8 mW at tt, on the same extraction. The drawn cells' own rows are in `doc/layout.rst`; in the CI runs of 247af3c and 6a33c5b, on its RC extraction, lna_core meets its gain rows (15.41, 16.55 and 13.79 dB) and misses its noise figure rows (3.98, 3.21 and 4.94 dB against 3.71, 2.92 and 4.72), which stand in `signoff/pending`. The results table below has not yet been drawn again from a whole run with the package.
+The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. In the clean-clone CI runs of 247af3c and 6a33c5b, on its RC extraction, lna_core meets its gain rows (15.41, 16.55 and 13.79 dB at tt, slow and fast) and misses its noise figure rows (3.98, 3.21 and 4.94 dB against 3.71, 2.92 and 4.72), which stand in `signoff/pending`. The run of 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` but one, `gain_drift`, which ran past its time-out (doc/design_notes.rst, "Whole-circuit run past its time-outs"); the run of 6a33c5b met them all and took 88 minutes, over the 45 that CI aims at.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/siblna.toml` of commit fc334c8, before the package, the decoupling and the rewiring above, made by `.ci/run` on a clean clone (its last line was SIGNOFF PASS siblna; later commits change documents and comments only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is v(RFOUT)/v(RFIN) with the mixer load connected, after the transistor search with the logic.
+Every figure below comes from one `signoff run signoff/siblna.toml` of commit 6a33c5b, with the package and the decoupling, made by `.ci/run` on a clean clone with an empty HOME (its last line was SIGNOFF PASS siblna; later commits change a noise-list reader, the drawing script's piece splitter, which writes the same GDS, the way the top bench passes its tone start, and documents), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense, except the IIP3 and model rows, which come from the Verilog-A model, and the logic and flow rows. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is the voltage across the mixer load over the voltage at the RFIN pin, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tone gain at 666 MHz from power-up (top) | 15 to 17 dB | 15.82 | 15.92 | 15.49 | met |
-| code found by the search | (reported) | 12 | 5 | 24 | |
-| gain after trim, lowest to highest in band | 15 to 17 dB | 15.79 to 15.89 | 15.90 to 16.03 | 15.46 to 15.52 | met |
-| gain untrimmed at code 19, lowest to highest in band | (reported) | 16.74 to 16.84 | 18.13 to 18.26 | 14.93 to 14.99 | |
-| core gain and buffer gain at 666 MHz after trim | (reported) | 16.56 and -0.68 | 16.65 and -0.65 | 16.23 and -0.71 | |
-| gain after trim, 30 mismatch samples at tt | 14.5 to 17.5 dB | 15.48 to 16.27 | | | met |
-| noise figure at 666 MHz | at most 4.5 dB | 3.51 | 3.01 | 4.00 | met |
-| noise figure at 666 MHz, stretch | at most 3.5 dB at tt | 3.51 | | | missed by 0.01 dB (gates nothing) |
-| S11, highest in band | at most -8 dB | -14.6 | -14.9 | -13.3 | met |
-| Rollett K, lowest 10 MHz to 10 GHz | above 1 | 5.91 | 5.44 | 6.44 | met |
-| Delta, highest 10 MHz to 10 GHz | below 1 | 0.52 | 0.54 | 0.50 | met |
-| servo phase margin, codes 0 and 63 | at least 45 deg | 57.7 | 58.1 | 56.5 | met |
+| tone gain at 666 MHz from power-up (top) | 15 to 17 dB | 16.10 | 16.22 | 15.83 | met |
+| code found by the search | (reported) | 13 | 6 | 26 | |
+| gain after trim, lowest to highest in band | 15 to 17 dB | 16.02 to 16.15 | 16.16 to 16.27 | 15.69 to 15.89 | met |
+| gain after trim, the project's centred window | 15.5 to 16.5 dB (own rows) | 16.02 to 16.15 | 16.16 to 16.27 | 15.69 to 15.89 | met |
+| gain untrimmed at code 19, lowest to highest in band | (reported) | 16.78 to 16.91 | 18.12 to 18.20 | 15.03 to 15.23 | |
+| core gain and buffer gain at 666 MHz after trim | (reported) | 16.80 and -0.68 | 16.89 and -0.65 | 16.54 and -0.70 | |
+| gain after trim, 30 mismatch samples at tt (codes 11 to 15) | 14.5 to 17.5 dB | 15.50 to 16.55 | | | met |
+| noise figure at 666 MHz | at most 4.5 dB | 3.42 | 2.94 | 3.87 | met |
+| noise figure at 666 MHz, stretch | at most 3.5 dB at tt | 3.42 | | | met (gates nothing) |
+| S11, highest in band | at most -8 dB | -18.4 | -19.8 | -15.8 | met |
+| Rollett K, lowest 10 MHz to 10 GHz | above 1 | 8.29 | 7.85 | 8.77 | met |
+| Delta, highest 10 MHz to 10 GHz | below 1 | 0.54 | 0.56 | 0.52 | met |
+| servo phase margin, codes 0 and 63 | at least 45 deg | 57.5 | 58.0 | 56.4 | met |
 | search error against the comparator's swept decisions | at most 1 LSB | 0 | 0 | 0 | met |
 | cycles from reset release to done | at most 20 | 11 | 11 | 11 | met |
-| M1 and M2 saturation margin, 64 codes | at least 0 mV at slow (50 mV own row) | 270 | 304 | 228 | met |
-| bleed pair saturation margin, 64 codes | at least 50 mV (own row) | 213 | 158 | 203 | met |
-| load resistor drop, 64 codes | at most 0.5 V | 0.304 | 0.293 | 0.314 | met |
-| servo static error, 64 codes | at most 20 mV (own row) | 10.1 | 14.2 | 6.1 | met |
+| M1 and M2 saturation margin, 64 codes | at least 0 mV at slow (50 mV own row) | 272 | 301 | 236 | met |
+| bleed pair saturation margin, 64 codes | at least 50 mV (own row) | 212 | 159 | 198 | met |
+| servo static error, 64 codes | at most 20 mV (own row) | 10.1 | 14.2 | 6.2 | met |
 | buffer sink current | 4.37 to 6.55 mA (own row) | 5.40 | 5.47 | 5.30 | met |
-| replica legs' mid bias against VB, 64 codes | at most 1 mV (own row) | 0.26 | 0.32 | 0.45 | met |
-| temperature change for 1 dB of gain drift at a held code | at least 20 C (own row) | 75 | 79 | 67 | met |
-| power after calibration | at most 45 mW | 27.2 | | | met |
-| IIP3 at 666 MHz, two tones on the Verilog-A model | at least -12 dBm (-6 dBm stretch at tt) | -2.66 | -3.91 | -1.52 | met |
-| model gain against the transistors' at 666 MHz | at most 0.5 dB apart | 0.08 | 0.02 | 0.23 | met |
-| noise figure at 666 MHz, model and transistors | (reported) | 3.51 and 3.51 | 3.02 and 3.01 | 3.97 and 4.00 | |
+| replica legs' mid bias against VB, 64 codes | at most 1 mV (own row) | 0.27 | 0.33 | 0.46 | met |
+| temperature change for 1 dB of gain drift at a held code | at least 20 C (own row) | 79 | 85 | 67 | met |
+| power after calibration | at most 45 mW | 27.8 | | | met |
+| IIP3 at 666 MHz, two tones on the Verilog-A model | at least -12 dBm (-6 dBm stretch at tt) | -3.13 | -4.59 | -1.85 | met |
+| model gain against the transistors' at 666 MHz | at most 0.5 dB apart | 0.06 | 0.01 | 0.23 | met |
+| noise figure at 666 MHz, model and transistors, ideal supply | (reported) | 3.47 and 3.46 | 3.01 and 2.99 | 3.89 and 3.92 | |
 | failed checks of the logic testbench, unknown outputs after reset | 0 and 0 | 0 and 0 | | | met |
 | violations after detailed routing, stock OpenROAD flow | 0 | 0 | | | met |
 | worst setup and hold slack of the routed logic, 5% derate | at least 0 ns | | 8.12 and 0.28 | 9.28 and 0.11 | met |
@@ -107,7 +105,7 @@ Each drawn cell also signs off on its own configuration (`signoff/CELL.toml`): z
 
 ## Calibration and temperature
 
-After RST_N is released, siblna_cal synchronises the release over two clock edges, raises CAL_EN and decides the six bits, one each clock cycle. DONE rises 11 CAL_CLK cycles (1.1 us at 10 MHz) after the release, and the top and power benches find the core settled 3.6 us later. The code is then held until RST_N is pulsed again. With the code held, the gain falls by about 0.013 to 0.015 dB for each degree the die warms (gain_drift bench), so a change of 67 C moves it by 1 dB at the worst corner. Since the trimmed gain at that corner is 15.46 dB at its lowest, RST_N must be pulsed whenever the die temperature has moved by more than 30 C from the last calibration, which keeps the gain inside 15 to 17 dB at every corner.
+After RST_N is released, siblna_cal synchronises the release over two clock edges, raises CAL_EN and decides the six bits, one each clock cycle. DONE rises 11 CAL_CLK cycles (1.1 us at 10 MHz) after the release, and the top and power benches find the core settled 3.6 us later. The code is then held until RST_N is pulsed again. With the code held, the gain falls by about 0.012 to 0.015 dB for each degree the die warms (gain_drift bench in the run of 6a33c5b), so a change of 67 C moves it by 1 dB at the worst corner. Since the trimmed gain at that corner is 15.69 dB at its lowest in the same run, RST_N must be pulsed whenever the die temperature has moved by more than 30 C from the last calibration, which keeps the gain inside 15 to 17 dB at every corner.
 
 ## Use
 

@@ -60,7 +60,7 @@ DONE therefore rises 1.1 us after the release at 10 MHz. The code is held until 
 
 ### Recalibration after a temperature change
 
-The search trims the gain at the die temperature of the moment. With the code held, the gain falls by about 0.015 dB for every degree that the die warms, and the gain_drift row below gives the temperature change that moves it by 1 dB at each corner. At the fast corner the trimmed gain lies less than 0.5 dB above its 15 dB limit, so RST_N must be pulsed whenever the die temperature has moved by more than 30 C since the last calibration. The gain is not specified from the pulse until 3.6 us after the following DONE, so the pulse should fall where the tuner is not receiving.
+The search trims the gain at the die temperature of the moment. With the code held, the gain falls by about 0.015 dB for every degree that the die warms, and the gain_drift row below gives the temperature change that moves it by 1 dB at each corner. At the fast corner the trimmed gain lies 0.69 dB above its 15 dB limit (gain_min in the table), so RST_N must be pulsed whenever the die temperature has moved by more than 30 C since the last calibration. The gain is not specified from the pulse until 3.6 us after the following DONE, so the pulse should fall where the tuner is not receiving.
 
 The transistor benches calibrate from power-up only. A later pulse on RST_N runs the same sequence in the logic, from the same reset state.
 
@@ -74,29 +74,29 @@ Every figure comes from one `signoff run signoff/siblna.toml` (verdict PASS), th
 
 | Row | Limit | tt | slow | fast | Mismatch at tt | From | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: 666 MHz tone gain after self-calibration, typical (function_tt) | 15 to 17 dB | 15.82 |  |  |  | extracted layout | met |
-| Whole circuit from power-up: 666 MHz tone gain after self-calibration (function) | 15 to 17 dB | 15.82 | 15.92 | 15.49 |  | extracted layout | met |
-| Voltage gain after trim, lowest in 470-862 MHz (gain_min) | at least 15 dB | 15.79 | 15.90 | 15.46 |  | extracted layout | met |
-| Voltage gain after trim, highest in 470-862 MHz (gain_max) | at most 17 dB | 15.89 | 16.03 | 15.52 |  | extracted layout | met |
-| Code found by the search | (reported) | 12 | 5 | 24 | 10 to 15 | extracted layout |  |
-| Voltage gain untrimmed at code 19, lowest in band | (reported) | 16.74 | 18.13 | 14.93 | 16.50 to 16.83 | extracted layout |  |
-| Voltage gain untrimmed at code 19, highest in band | (reported) | 16.84 | 18.26 | 14.99 | 16.60 to 16.93 | extracted layout |  |
-| Voltage gain after trim, lowest in band, every mismatch sample (gain_mismatch_min) | at least 14.5 dB |  |  |  | 15.48 to 16.17 | extracted layout | met |
-| Voltage gain after trim, highest in band, every mismatch sample (gain_mismatch_max) | at most 17.5 dB |  |  |  | 15.59 to 16.27 | extracted layout | met |
-| Noise figure at 666 MHz after trim, .noise on transistors (nf) | at most 4.5 dB | 3.51 | 3.01 | 4.00 |  | extracted layout | met |
-| Noise figure at 666 MHz, typical (nf_stretch) | at most 3.5 dB, stretch | 3.51 |  |  |  | extracted layout | missed (stretch) |
-| Input reflection after trim, highest in 470-862 MHz (s11) | at most -8 dB | -14.62 | -14.89 | -13.34 |  | extracted layout | met |
-| Rollett K at the buffer output, lowest from 10 MHz to 10 GHz (rollett_k) | at least 1 | 5.91 | 5.44 | 6.44 |  | extracted layout | met |
-| \|Delta\| at the buffer output, highest from 10 MHz to 10 GHz (rollett_delta) | at most 1 | 0.516 | 0.541 | 0.497 |  | extracted layout | met |
-| Bleed servo loop phase margin, worst of trim codes 0 and 63 (servo_phase_margin) | at least 45 deg | 57.7 | 58.1 | 56.5 |  | extracted layout | met |
+| Whole circuit from power-up: 666 MHz tone gain after self-calibration, typical (function_tt) | 15 to 17 dB | 16.10 |  |  |  | extracted layout | met |
+| Whole circuit from power-up: 666 MHz tone gain after self-calibration (function) | 15 to 17 dB | 16.10 | 16.22 | 15.83 |  | extracted layout | met |
+| Voltage gain after trim, lowest in 470-862 MHz (gain_min) | at least 15 dB | 16.02 | 16.16 | 15.69 |  | extracted layout | met |
+| Voltage gain after trim, highest in 470-862 MHz (gain_max) | at most 17 dB | 16.15 | 16.27 | 15.89 |  | extracted layout | met |
+| Code found by the search | (reported) | 13 | 6 | 26 | 11 to 15 | extracted layout |  |
+| Voltage gain untrimmed at code 19, lowest in band | (reported) | 16.78 | 18.12 | 15.03 | 16.56 to 16.90 | extracted layout |  |
+| Voltage gain untrimmed at code 19, highest in band | (reported) | 16.91 | 18.20 | 15.23 | 16.69 to 17.02 | extracted layout |  |
+| Voltage gain after trim, lowest in band, every mismatch sample (gain_mismatch_min) | at least 14.5 dB |  |  |  | 15.50 to 16.43 | extracted layout | met |
+| Voltage gain after trim, highest in band, every mismatch sample (gain_mismatch_max) | at most 17.5 dB |  |  |  | 15.64 to 16.55 | extracted layout | met |
+| Noise figure at 666 MHz after trim, .noise on transistors (nf) | at most 4.5 dB | 3.42 | 2.94 | 3.87 |  | extracted layout | met |
+| Noise figure at 666 MHz, typical (nf_stretch) | at most 3.5 dB, stretch | 3.42 |  |  |  | extracted layout | met (stretch) |
+| Input reflection after trim, highest in 470-862 MHz (s11) | at most -8 dB | -18.43 | -19.84 | -15.77 |  | extracted layout | met |
+| Rollett K at the buffer output, lowest from 10 MHz to 10 GHz (rollett_k) | at least 1 | 8.29 | 7.85 | 8.77 |  | extracted layout | met |
+| \|Delta\| at the buffer output, highest from 10 MHz to 10 GHz (rollett_delta) | at most 1 | 0.543 | 0.559 | 0.522 |  | extracted layout | met |
+| Bleed servo loop phase margin, worst of trim codes 0 and 63 (servo_phase_margin) | at least 45 deg | 57.5 | 58.0 | 56.4 |  | extracted layout | met |
 | \|search result - code from an exhaustive sweep of the comparator's decision\| (search_error) | at most 1 LSB | 0 | 0 | 0 |  | extracted layout | met |
 | Clock cycles from reset release to done (search_cycles) | at most 20 cycles | 11 | 11 | 11 |  | extracted layout | met |
-| Least Vds - Vdsat of the input device and its cascode over all 64 trim codes (cascode_saturation) | at least 0 mV |  | 304 |  |  | extracted layout | met |
+| Least Vds - Vdsat of the input device and its cascode over all 64 trim codes (cascode_saturation) | at least 0 mV |  | 301 |  |  | extracted layout | met |
 | Highest DC drop across the load resistor over all 64 trim codes (load_drop) | at most 0.5 V | 0.304 | 0.293 | 0.314 |  | extracted layout | met |
-| Supply power after calibration, at the selected code (power) | at most 45 mW | 27.2 |  |  |  | extracted layout | met |
-| IIP3 at 666 MHz, two tones on the Verilog-A model (iip3) | at least -12 dBm | -2.66 | -3.91 | -1.52 |  | Verilog-A model | met |
-| IIP3 at 666 MHz on the model, typical (iip3_stretch) | at least -6 dBm, stretch | -2.66 |  |  |  | Verilog-A model | met (stretch) |
-| \|model gain - transistor gain\| at 666 MHz, same corner and code (model_gain_agreement) | at most 0.5 dB | 0.08 | 0.02 | 0.23 |  | Verilog-A model | met |
+| Supply power after calibration, at the selected code (power) | at most 45 mW | 27.8 |  |  |  | extracted layout | met |
+| IIP3 at 666 MHz, two tones on the Verilog-A model (iip3) | at least -12 dBm | -3.13 | -4.59 | -1.85 |  | Verilog-A model | met |
+| IIP3 at 666 MHz on the model, typical (iip3_stretch) | at least -6 dBm, stretch | -3.13 |  |  |  | Verilog-A model | met (stretch) |
+| \|model gain - transistor gain\| at 666 MHz, same corner and code (model_gain_agreement) | at most 0.5 dB | 0.06 | 0.01 | 0.23 |  | Verilog-A model | met |
 | Failed checks of the self-checking SAR bench (logic_bench) | at most 0 | 0 |  |  |  | RTL | met |
 | Unknown output bits after reset, Icarus (logic_reset) | at most 0 | 0 |  |  |  | RTL | met |
 | Violations after detailed routing, stock OpenROAD flow on sky130hd (flow_route) | at most 0 | 0 |  |  |  | OpenROAD flow | met |
@@ -104,12 +104,14 @@ Every figure comes from one `signoff run signoff/siblna.toml` (verdict PASS), th
 | Worst setup slack, fast corner, 5% derate (flow_setup_fast) | at least 0 ns | 9.28 |  |  |  | OpenROAD flow | met |
 | Worst hold slack, slow corner, 5% derate (flow_hold_slow) | at least 0 ns | 0.28 |  |  |  | OpenROAD flow | met |
 | Worst hold slack, fast corner, 5% derate (flow_hold_fast) | at least 0 ns | 0.11 |  |  |  | OpenROAD flow | met |
-| Temperature change after which RST_N must be pulsed to hold the gain within 1 dB (gain_drift) | at least 20 C | 75.0 | 78.5 | 67.3 |  | extracted layout | met |
-| Replica legs' mid gate bias against the core's VB, worst of 64 codes with CAL_EN high (leg_bias) | at most 1 mV | 0.263 | 0.322 | 0.448 |  | extracted layout | met |
+| Temperature change after which RST_N must be pulsed to hold the gain within 1 dB (gain_drift) | at least 20 C | 79.2 | 84.7 | 67.3 |  | extracted layout | met |
+| Trimmed gain, lowest in band, with the package: the trim centred 0.5 dB inside the specification's window (gain_centred_min) | at least 15.5 dB | 16.02 | 16.16 | 15.69 |  | extracted layout | met |
+| Trimmed gain, highest in band, with the package (gain_centred_max) | at most 16.5 dB | 16.15 | 16.27 | 15.89 |  | extracted layout | met |
+| Replica legs' mid gate bias against the core's VB, worst of 64 codes with CAL_EN high (leg_bias) | at most 1 mV | 0.272 | 0.326 | 0.457 |  | extracted layout | met |
 | Buffer sink current, mean over 64 codes, within 20% of its typical 5.46 mA (buffer_current) | 4.37 to 6.55 mA | 5.40 | 5.47 | 5.30 |  | extracted layout | met |
-| Bleed servo static error referred to OUT1, worst of 64 codes (servo_error) | at most 20 mV | 10.1 | 14.2 | 6.11 |  | extracted layout | met |
-| Least Vds - Vdsat of M1 and M2 over 64 codes, at every corner (cascode_margin) | at least 50 mV | 270 | 304 | 228 |  | extracted layout | met |
-| Least Vsd - Vdsat of the bleed pair over 64 codes (bleed_margin) | at least 50 mV | 213 | 158 | 203 |  | extracted layout | met |
+| Bleed servo static error referred to OUT1, worst of 64 codes (servo_error) | at most 20 mV | 10.1 | 14.2 | 6.17 |  | extracted layout | met |
+| Least Vds - Vdsat of M1 and M2 over 64 codes, at every corner (cascode_margin) | at least 50 mV | 272 | 301 | 236 |  | extracted layout | met |
+| Least Vsd - Vdsat of the bleed pair over 64 codes (bleed_margin) | at least 50 mV | 212 | 159 | 198 |  | extracted layout | met |
 
 <!-- end of the results table generated by doc/datasheet.py -->
 

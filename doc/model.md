@@ -50,26 +50,26 @@ The bench then runs the compiled model with the same source and load. gain_error
 
 ## Results
 
-From the model bench of the `signoff run signoff/siblna.toml` named in the README (commit fc334c8), on the extracted layouts. Both levels of each pair are the available power of one tone.
+From the model bench of the `signoff run signoff/siblna.toml` named in the README (the clean-clone CI run of commit 6a33c5b), on the extracted layouts with capacitance only. The model bench runs on an ideal supply, without the package. Both levels of each pair are the available power of one tone.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code found by the search | 12 | 5 | 24 |
-| IIP3 at 666 MHz, model (row iip3, at least -12 dBm) | -2.66 dBm | -3.91 dBm | -1.52 dBm |
-| levels, and the IM3 slope between them | -35 and -30 dBm, 3.20 | -35 and -30 dBm, 3.21 | -35 and -30 dBm, 3.16 |
-| gain at 666 MHz, model and transistors | 15.96 and 15.88 dB | 16.02 and 16.00 dB | 15.75 and 15.52 dB |
-| gain error (row model_gain_agreement, at most 0.5 dB) | 0.08 dB | 0.02 dB | 0.23 dB |
-| noise figure at 666 MHz, model and transistors | 3.51 and 3.51 dB | 3.02 and 3.01 dB | 3.97 and 4.00 dB |
+| code found by the search | 13 | 6 | 26 |
+| IIP3 at 666 MHz, model (row iip3, at least -12 dBm) | -3.13 dBm | -4.59 dBm | -1.85 dBm |
+| levels, and the IM3 slope between them | -35 and -30 dBm, 3.21 | -35 and -30 dBm, 3.23 | -35 and -30 dBm, 3.17 |
+| gain at 666 MHz, model and transistors | 15.99 and 15.93 dB | 16.06 and 16.08 dB | 15.83 and 15.60 dB |
+| gain error (row model_gain_agreement, at most 0.5 dB) | 0.06 dB | 0.01 dB | 0.23 dB |
+| noise figure at 666 MHz, model and transistors | 3.47 and 3.46 dB | 3.01 and 2.99 dB | 3.89 and 3.92 dB |
 | gate swing below the operating point at which OUT1 clips | 36 mV | 35 mV | 37 mV |
-| OUT1 and RFOUT at the operating point | 1.499 and 0.607 V | 1.420 and 0.497 V | 1.576 and 0.716 V |
+| OUT1 and RFOUT at the operating point | 1.498 and 0.607 V | 1.420 and 0.496 V | 1.576 and 0.716 V |
 
-The distortion is set by OUT1's room towards VDD. The load resistors carry only the part of M1's current that the bleed leaves, so OUT1 reaches VDD some 36 mV of gate swing below its operating point. The planted fault `tests/faults/reference_divider_swapped.patch` swaps the servo's reference resistors, which lifts OUT1 to within 50 to 80 mV of VDD and leaves 5 to 9 mV of gate swing. Its IIP3 then reads -23.9, -21.0 and -24.6 dBm at tt, slow and fast in the fault run of the same signoff run, and the iip3 row catches it.
+The distortion is set by OUT1's room towards VDD. The load resistors carry only the part of M1's current that the bleed leaves, so OUT1 reaches VDD some 36 mV of gate swing below its operating point. The planted fault `tests/faults/reference_divider_swapped.patch` swaps the servo's reference resistors, which lifts OUT1 to within 40 to 81 mV of VDD and leaves 5 to 9 mV of gate swing. Its IIP3 then reads -24.5, -21.5 and -25.0 dBm at tt, slow and fast in the fault run of the same signoff run, and the iip3 row catches it.
 
 ## Against the transistors
 
 `make linearity-check` runs `linearity/siblna_linearity.toml`, outside CI, on the extracted layouts of the drawn cells as in the whole-circuit configuration. At each corner it runs the search, fits the model as the model bench does, and then runs the same two tones on the transistors at the trimmed code and the levels that the model used, and a single 666 MHz tone from -24 to -9 dBm in 3 dB steps, against one at -40 dBm, for the 1 dB compression point. A 300 ns two-tone transient of the extracted netlists takes about half an hour at each level.
 
-The run below was made on 2026-12-24 from commit fc334c8, the commit of the signoff run above. Its last line was SIGNOFF PASS siblna_linearity.
+The run below was made on 2026-12-24 from commit fc334c8, before the package and the rewired cells, and was not made again on the later drawing. Its last line was SIGNOFF PASS siblna_linearity.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
