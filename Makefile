@@ -85,6 +85,12 @@ crossings: all
 	signoff run crossings/siblna_crossings.toml
 	signoff run crossings/siblna_iref.toml
 
+# whole-circuit noise figure with lna_core and rf_buffer on their RC extractions, at held
+# codes, outside CI (16 to 26 minutes with its four corners in parallel, in the runs recorded in doc/design_notes.rst)
+.PHONY: nf-rc
+nf-rc: all
+	signoff run noise/siblna_nf_rc.toml
+
 # one bench at one corner while designing, e.g. make bench BENCH=gain_drift CORNER=slow
 .PHONY: bench
 bench: all

@@ -1,6 +1,7 @@
 siblna headroom over the 64 trim codes
 * Vdsat comes from bench-side copies of M1, M2, the bleed pair and the buffer sink driven
 * to the same terminal voltages, so the figures need no device names inside the cells.
+* The sink's copy stands on its own copy of the five degeneration units.
 
 .param code=0
 
@@ -37,7 +38,12 @@ e4d c4d 0 xcore.X 0 1
 xc4 c4d c4g c4s c4s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1600 nf=200
 e5d c5d 0 RFOUT 0 1
 e5g c5g 0 VBUF 0 1
-xc5 c5d c5g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=300 nf=30
+xc5 c5d c5g c5s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=50
+xr5a c5s 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr5b c5s 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr5c c5s 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr5d c5s 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr5e c5s 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
 
 .control
 let sat_margin = 10
@@ -46,6 +52,7 @@ let drop_max = 0
 let servo_error = 0
 let sink_low = 1
 let sink_high = 0
+let sink_margin = 10
 let index = 0
 while index lt 64
   alterparam code = $&index
@@ -63,6 +70,8 @@ while index lt 64
   let sink = @m.xc5.msky130_fd_pr__nfet_01v8[id]
   let sink_low = min(sink_low, sink)
   let sink_high = max(sink_high, sink)
+  let m5 = v(c5d) - v(c5s) - @m.xc5.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_margin = min(sink_margin, m5)
   if index eq 0
     echo code 0: M1 margin $&m1 M2 margin $&m2 MB1 margin $&m3 MB2 margin $&m4 X $&v(xcore.x) VCASP $&v(xcore.vcasp)
   end
@@ -82,5 +91,7 @@ echo rl_drop_max_v = $&drop_max
 echo servo_error_mv = $&servo_error_mv
 echo buffer_current_ma = $&buffer_current_ma
 echo buffer sink spread over the codes: $&buffer_spread_pct percent
+let sink_margin_mv = 1000 * sink_margin
+echo buffer sink margin over the codes at least $&sink_margin_mv mV
 .endc
 .end

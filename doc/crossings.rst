@@ -70,7 +70,7 @@ Two earlier runs of the same configuration missed. At ss, 1.71 V and 85 C with h
 IREF tolerance
 --------------
 
-The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range. It was run on 2026-12-25 with ``signoff run crossings/siblna_iref.toml`` (the second half of make crossings) from commit 247af3c, on the schematics with the package, and its last line was ``SIGNOFF PASS siblna_iref``.
+The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range, at ff, 1.71 V, 85 C with low R and C also at 20 uA, and at ss, 1.71 V, 85 C with low R and C, which needs the most current of all, at 18 uA. It simulates the four drawn cells from their extracted layouts (capacitance only) with the package, as the whole-circuit run does. The gain figures come from ``signoff run crossings/siblna_iref.toml`` (the second half of make crossings) on the drawing of the commit that carries this table; in that run the search bench ran past ngspice's 900 s at every crossing, on a machine that more than a dozen other runs shared, and its last line was SIGNOFF FAIL siblna_iref for that reason alone. The search figures come from ``signoff sim crossings/siblna_iref.toml search`` at the same six crossings, run afterwards on a quieter machine: it ran six crossings in parallel and then the three that had not finished, and at ff, 1.89 V, -30 C with high R and C and 22 uA ngspice ran past its 900 s in both, so that crossing has no sweep reference, and its code comes from the gain bench's own trim. That miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,19 +81,29 @@ The search trims the core's current as a multiple of IREF, so an IREF off its 20
      - Gain after trim, lowest to highest in band (dB)
    * - ff, 1.89 V, -30 C, high R and C
      - 18 uA
-     - 6 and 6
-     - 16.25 to 16.37
+     - 5 and 5
+     - 16.30 to 16.48
    * - ff, 1.89 V, -30 C, high R and C
      - 22 uA
-     - 1 and 1
-     - 16.15 to 16.26
+     - 0 from the gain bench's trim; the search bench ran past 900 s, no reference
+     - 16.14 to 16.31
    * - ff, 1.71 V, 85 C, low R and C
      - 18 uA
-     - 40 and 40
-     - 15.64 to 15.75
+     - 35 and 35
+     - 15.76 to 15.95
+   * - ff, 1.71 V, 85 C, low R and C
+     - 20 uA
+     - 28 and 28
+     - 15.78 to 15.94
    * - ff, 1.71 V, 85 C, low R and C
      - 22 uA
-     - 26 and 26
-     - 15.64 to 15.72
+     - 23 and 23
+     - 15.78 to 15.90
+   * - ss, 1.71 V, 85 C, low R and C
+     - 18 uA
+     - 63 and 63
+     - 15.86 to 16.04
 
-The calibration absorbs IREF within 10% of 20 uA at both ends: the low end keeps one code in hand at 22 uA, and the high end 23 codes at 18 uA. The four crossings of the earlier run were not run again with the package.
+The calibration absorbs IREF within 10% of 20 uA at these crossings, and no more at the low end: at ss, 1.71 V, 85 C with low R and C, 18 uA takes the search to code 63, the top of the range, so with IREF below 18 uA there the trim runs out of codes and the gain falls below what the top code gives (at code 19, before the trim, it reads 13.96 to 14.13 dB). The IREF tolerance is therefore 18 to 22 uA. At the high end, ff, 1.89 V, -30 C with high R and C and 22 uA lands at code 0 with its gain inside the window. The earlier run of this configuration, on the schematics and without the ss crossing, claimed 23 codes in hand at the top from ff, 1.71 V, 85 C; the ss crossing is the one that uses the top up.
+
+At ff, 1.71 V, 85 C with low R and C and the nominal 20 uA the trim lands at code 28 with the gain at 15.78 to 15.94 dB, inside the project's own centred window (at least 15.5 dB). Before the follower was widened (400 um at L 0.18 um, which raised the buffer's gain by about 0.25 dB), that crossing read 15.48 to 15.58 dB at code 28 on a netlist with each device's fingers merged, under that window; the present drawing meets it there. The four crossings of the first table were not run again with the package.

@@ -172,3 +172,28 @@ The four drawn cells were read again on their RC extraction, with every bench on
      - medium
      - Not fixed here. The model's feedback branch is the next piece of work.
      - ``model_gain_agreement`` in the clean-clone CI run of 6a33c5b: 0.056, 0.014 and 0.229 dB at tt, slow and fast; ``make linearity-check`` was not run again here
+
+Review of the rewired cells
+---------------------------
+
+The rewired cells were read again with the whole-circuit nf deck on the RC extractions of lna_core and rf_buffer, at the codes that the trims find, and two faults were found (F14 and F15). The figures below come from ``make nf-rc`` (``signoff run noise/siblna_nf_rc.toml``), from ``signoff run signoff/rf_buffer.toml`` and ``signoff run signoff/lna_core.toml``, all on the drawing of the commit that carries this table; the design notes give the steps between.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F14
+     - The binding noise figure failed on the extraction that sees resistance: at fast, code 26, the whole-circuit nf deck read 4.67 dB with lna_core and rf_buffer RC-extracted, against at most 4.5 dB, and the wiring added 0.43 to F (0.20 in rf_buffer, 0.23 in lna_core).
+     - high
+     - The follower's gate (F15). CBF and CCASP under the VDD bus at the bleed pair's gates, with VBPF and VCASP on short metal 3 columns; M2's poly comb; the upper tap stripe over M1 widened and tied to the VSS bus twice more; the sink degenerated, and MF at 400 um and L 0.18 um.
+     - ``make nf-rc``: 3.58, 3.13 and 3.99 dB at tt, slow and fast, at codes 13, 6 and 26, and 4.28 dB at ss, 1.71 V, 85 C with high R and C (code 11), against at most 4.5 dB and, at fast, at most 4.2 dB. ``wiring_noise_fast`` (at most 0.15 of F) reads 0.204 and stands in ``signoff/pending``: Magic lumps the gate poly of M1 and MF, see the design notes. lna_core's ``core_nf_tt``, ``_slow`` and ``_fast`` on its RC extraction: 3.49, 2.81 and 4.32 dB, met (``doc/layout.rst`` says how their limits were set)
+   * - F15
+     - The follower's gate resistance was seen by no row: MF's 20 fingers of 10 um at L 0.25 um, contacted at one end, gave about 40 ohm at the gate by hand, the largest single wiring term (0.176 of F at fast).
+     - high
+     - MF in 80 fingers of 5 um at L 0.18 um under the poly comb, every finger contacted at both ends: 2.40 ohm of poly by hand.
+     - rf_buffer's ``wiring_follower_gate`` (at most 10 ohm): 7.15 ohm at 85 C with the poly; ``buffer_noise`` (at most 0.93 nV/sqrt(Hz) at OUT1): 0.887, 0.775 and 1.013 at tt, slow and fast, the fast corner in ``signoff/pending``

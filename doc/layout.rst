@@ -85,11 +85,11 @@ The routed cells (bias_dac, gm_replica, lna_core) share one scheme. Inside a dev
 rf_buffer
 ---------
 
-The sink MS sits at the origin in the substrate, inside its own guard ring, which is tied to VSS with its source. The follower MF sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. OUT1 enters on metal 1 from the left, across the n-well ring, onto MF's gate connector. A metal 2 spine as wide as MF's fingers (10.4 um) joins MF's source strap to MS's drain strap.
+The sink's degeneration RS (five res_high_po_5p73 units of L 2.6 um side by side in one guard ring) sits on the VSS bus at the foot of the cell. The sink MS (50 fingers of 10 um at L 0.5 um) sits over it in the substrate, inside its own guard ring, which is tied to VSS. The follower MF (80 fingers of 5 um at L 0.18 um) sits above it in an isolated p-well over deep n-well. The p-well is tapped by MF's guard ring and tied to RFOUT with its source, and the deep n-well's n-well ring is tapped to VDD with its drain. OUT1 enters on metal 1 from the left, across the n-well ring, onto MF's gate connector. MF has the poly comb of M1 (``comb``), which contacts every finger at both ends. A metal 2 spine as wide as MF's row of fingers joins MF's source strap to MS's drain strap.
 
-A VSS bus (metal 2 to 4, 4 um) runs along the foot of the cell and a VDD bus (metal 2 to 4) along its top. MS's source strap continues on metal 2 through its guard ring into the VSS bus, with metals 3 and 4 stacked over the strap and the bus, so the sink returns to the VSS port straight below it. MF's drain strap is stacked on metals 2 to 4 up into the VDD bus. The supply decoupling lies in a row right of the buffer, between the two buses. Each MCD unit is drawn as two halves of two 30 um fingers side by side, because the middle column of four such fingers lies more than 15 um from any tap (LU.2), so the row holds eight halves. Every column of a half is on one metal 2 plate, which runs down into the VSS bus. Each half's gate bar rises on metal 1 into the lower end of one RCD unit above it, and the eight lower ends are joined on metal 2 (DK). The upper ends lie under the VDD bus. The RCD units have no guard ring of their own and sit on the capacitors' tapped substrate.
+A VSS bus (metal 2 to 4, 4 um) runs along the foot of the cell and a VDD bus (metal 2 to 4) along its top. MS's source strap runs down as a sheet of metals 2 to 4 onto the upper ends of the five RS units, and the VSS bus rises over their lower ends, so each unit's current (about 1 mA) runs straight down into the bus. MS's guard ring, whose lower side lies under that sheet, reaches the bus on a metal 1 strap from its lower right-hand corner. MF's drain strap is stacked on metals 2 to 4 up into the VDD bus. The supply decoupling lies in a row right of the buffer, between the two buses. Each MCD unit is drawn as two halves of two 30 um fingers side by side, because the middle column of four such fingers lies more than 15 um from any tap (LU.2), so the row holds eight halves. Every column of a half is on one metal 2 plate, which runs down into the VSS bus. Each half's gate bar rises on metal 1 into the lower end of one RCD unit above it, and the eight lower ends are joined on metal 2 (DK). The upper ends lie under the VDD bus. The RCD units have no guard ring of their own and sit on the capacitors' tapped substrate.
 
-Both guard rings carry metal 1 on their top, bottom and right-hand sides, joined by metal 1 patches at the right-hand corners. MS's lower side goes down on a via 1 array onto the VSS sheet under it and MF's onto the spine. The gate bars reach 0.22 um past the contact rows, to keep 0.14 um from the rings' metal 1. The resistance extraction models each finger's body as reached through p-well and the ring's tap and local interconnect, and with metal on the right-hand side alone that path rose to about 780 ohm at MS's left-hand finger and 470 ohm at MF's. On three sides it is about 110 ohm at MS and 130 ohm at MF.
+Both guard rings carry metal 1 on their top, bottom and right-hand sides, joined by metal 1 patches at the right-hand corners. MF's lower side goes down on a via 1 array onto the spine, and the lower side of RS's ring onto the VSS bus. The gate bars reach 0.22 um past the contact rows, to keep 0.14 um from the rings' metal 1. The resistance extraction models each finger's body as reached through p-well and the ring's tap and local interconnect, and with metal on the right-hand side alone that path rose to about 780 ohm at MS's left-hand finger and 470 ohm at MF's. On three sides it is about 110 ohm at MS and 130 ohm at MF.
 
 The p-well junction to the deep n-well is extracted as capacitance from RFOUT to VDD (65 fF). The schematic has no device for it, because Magic's extraction has no pw2dn diode for LVS to match.
 
@@ -120,7 +120,7 @@ The p-well junction to the deep n-well is extracted as capacitance from RFOUT to
 bias_dac
 --------
 
-The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 75 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 17 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has 16 fingers of 4 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The mirror's heavy terminals (about 2 mA each at code 63) do not rise to the channels. Their straps carry plates of metals 2 to 4, and neighbours are joined on metal 4 bridges through the gap between their guard rings: PB from MPB to MPBS, RP from MPR to MPRS and XR from MR to MRC. VB runs on a 2 um metal 5 strap from MPBS's drain plate down across the NMOS row's channel onto MRC's, and VDD comes down on metal 5 from a 3 um bar over the PMOS row onto the source plates of MPB and MPR. The VSS port is on MR's source plate and the IREP port on MPRS's drain plate. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). Twenty-two trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
+The cell is built bottom up. The unit array lies at the origin, with one metal 3 trunk for each output on its right. Above it is the NMOS row, with the reference resistor RIN, the buffer bias units MK0 to MK7, MBD, MC, MR, MRC and MEN over the array, and right of the array's trunks the steering switches (MSOFF, MSHALF, MXHALF, then MS and MX for each bit) and the code inverters' NMOS MIN0 to MIN5. RX (L 75 um) stands alone at the right-hand edge, beside the trunks and level with the array's foot, because it is taller than any row. It is kept as one body, since each extra unit in series would add the kit's 255 ohm end resistance to the 17 kohm that sets XT. The PMOS mirror (MEP, MPD, MPB, MPBS, MPR, MPRS, MPC, MQ, MH) and the inverters' PMOS MIP0 to MIP5 form the next row. MPB and MPR are drawn alike (40 fingers of 10 um at L 0.5 um) in one orientation, two places apart, and so are MPBS and MPRS (16 fingers of 10 um). MR has 16 fingers of 4 um at L 0.18 um, the fingers of M1 and of the replica's MRR. The mirror's heavy terminals (about 2 mA each at code 63) do not rise to the channels. Their straps carry plates of metals 2 to 4, and neighbours are joined on metal 4 bridges through the gap between their guard rings: PB from MPB to MPBS, RP from MPR to MPRS and XR from MR to MRC. VB runs on a 2 um metal 5 strap from MPBS's drain plate down across the NMOS row's channel onto MRC's, and VDD comes down on metal 5 from a 3 um bar over the PMOS row onto the source plates of MPB and MPR. The VSS port is on MR's source plate and the IREP port on MPRS's drain plate. The five MIM units (CREF, CVB, CCAS and the two of CBUF) lie along the top, their bottom plates joined on metal 3 to VSS. Each top plate reaches its own track in the channel under the row on a metal 4 stub and a via 3 at least 1.34 um from the MIM (capm.11). MBD's degeneration RBD (25 res_high_po_5p73 units of L 2.6 um, 125 times the sink's RS, so that MBD copies the degenerated sink over the corners) stands right of the capacitors in one guard ring, five columns of five in series, up the first column and down the second on metal 1 joins; the chain starts on SB at the foot of the first column and ends on VSS at the head of the last. Twenty-three trunks on the right join the three channels, among them one for each CODE and CODEB net, which reach both device rows.
 
 .. image:: layout/bias_dac.png
 
@@ -205,7 +205,7 @@ CIN and CF lie under the VSS bus in five columns of eight units at a pitch of 33
 
 The decoupling lies left of the stack between the same two buses. RCD's forty units sit under the VDD bus with their lower ends on a metal 3 DK sheet, and the twenty MCD units form two rows below it, their gates on DK sheets and their drains, sources and guard rings under a metal 4 VSS plane. Each MCD unit is drawn as two halves of two 30 um fingers in their own guard rings (W 60 um, nf 2), which LVS merges into one device of W 120 um and nf 4. Four fingers of 30 um in one ring would leave the middle diffusion 15.7 um from any tap (LU.2).
 
-The servo, the bleed mirror and the other capacitors are placed under the decoupling in the channel scheme of the other routed cells: the NMOS row (MKQ, MD, MT, MI1, MI2), the PMOS row (MP2, MP1, MQ, ML1, ML2), the resistor row (RSP, RBF, RDG, RS1, RR1, RS2, RR2) and three rows of MIM units (CBF, CS, CCASP and CC). Ten trunks and the 2 um VDD and VSS trunks join their channels to the stack.
+The servo, the bleed mirror and the other capacitors are placed under the decoupling in the channel scheme of the other routed cells: the NMOS row (MKQ, MD, MT, MI1, MI2), the PMOS row (MP2, MP1, MQ, ML1, ML2), the resistor row (RSP, RBF, RDG, RS1, RR1, RS2, RR2) and three rows of MIM units (CS and CC). Ten trunks and the 2 um VDD and VSS trunks join their channels to the stack. The bleed pair's filter capacitors CBF (one unit) and CCASP (two) stand under the VDD bus, at the pitch of the input capacitors' columns, and the bus's metal 4 is their top plate, notched over each unit's bottom plate strip. VBPF rises on a metal 3 column from MB1's gate riser to CBF's plate, and VCASP on another from MB2's to a strip that feeds both CCASP plates, so that the noise of neither net's wiring reaches the bleed gates unfiltered.
 
 .. image:: layout/lna_core.png
 
@@ -242,7 +242,7 @@ The wiring resistance of each heavy and RF path, from the RC extraction, is in t
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures in the table come from the clean-clone CI run of commit 7c81348, which gave the same figures as that of 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it). The schematic figures beside them come from ``signoff sim --schematic`` of the same benches at that commit.
+Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures of gm_replica in the table come from the clean-clone CI run of commit 7c81348, which gave the same figures as that of 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it), and the schematic figures beside them from ``signoff sim --schematic`` of the same benches at that commit. The figures of rf_buffer, bias_dac and lna_core come from ``signoff run signoff/CELL.toml`` on the drawing of the commit that carries this table, run before it landed.
 
 .. list-table::
    :header-rows: 1
@@ -253,35 +253,45 @@ Each drawn cell has a configuration of kind analog with the specification's thre
      - Extracted
      - Status
    * - ``signoff/rf_buffer.toml``
-     - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a 1/200 diode at 22.5 uA (about 5.1 mA in the sink at tt)
+     - buffer_gain: OUT1 to RFOUT at 666 MHz into 1 pF || 1 kohm, OUT1 at 1.4 V through 100 ohm, VBUF from a copy of bias_dac's MBD over its 25 RBD units fed 40 uA, with CBUF's two MIM units (4.87 to 4.95 mA in the sink)
      - at least -1.2 dB
-     - -1.127 (tt), -1.106 (slow), -1.141 (fast)
-     - 8197 um2, ``SIGNOFF PASS rf_buffer``
+     - -0.469 (tt), -0.518 (slow), -0.471 (fast)
+     - 9101 um2, ``SIGNOFF OPEN rf_buffer``: buffer_noise at fast stands in ``signoff/pending``
+   * - ``signoff/rf_buffer.toml``
+     - buffer_noise: the follower's noise at 666 MHz referred to OUT1 through its gain, without the 100 ohm source's own, same bench
+     - at most 0.93 nV/sqrt(Hz), the plan's 0.09 of F - 1
+     - 0.887 (tt), 0.775 (slow), 1.013 (fast)
+     - missed at fast, pending
+   * - ``signoff/rf_buffer.toml``
+     - wiring_follower_gate: OUT1 to MF's gates, effective, with the gate poly by hand
+     - at most 10 ohm
+     - 6.36 (tt), 5.59 (slow), 7.15 (fast)
+     - met
    * - ``signoff/bias_dac.toml``
      - dac_vb_current: a quarter of the current into the VB diode at code 19 with CAL_EN low and IREF at 20 uA, in a bench-side copy of two of MR's fingers under two of MRC's at VB and VCAS
      - 211 to 257 uA (234 uA within 10%)
      - 246.3 (tt), 242.2 (slow), 252.0 (fast)
-     - 41905 um2, ``SIGNOFF PASS bias_dac``
+     - 42551 um2, ``SIGNOFF PASS bias_dac``
    * - ``signoff/gm_replica.toml``
      - replica_sign_change: VRP - VRN with CAL_EN high at the IREP currents of codes 0 and 63 (450 and 2025 uA), VCAS from a bench-side copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA; the smaller of the two magnitudes, each with the sign that its code should give (negative at code 0)
      - at least 10 mV
      - 59.67 (tt), 35.77 (slow), 19.84 (fast)
      - 13836 um2, ``SIGNOFF PASS gm_replica``, fault caught
    * - ``signoff/lna_core.toml``
-     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of four of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side follower and sink with the mixer load
+     - core_s11: S11 at 666 MHz from a 50 ohm source, VB from a bench-side copy of four of MR's fingers under two of MRC's fed 225 uA (a fortieth of the nominal 9 mA in M1), VCAS from a copy of MC over RX fed the DAC's fixed 20 uA, VNREF from four bench-side units at 20 uA, OUT1 into a bench-side copy of the follower, its degenerated sink and the sink's bias (MBD over its 25 units, CBUF) with the mixer load
      - at most -8 dB
-     - -16.57 (tt), -17.48 (slow), -14.74 (fast)
-     - 198750 um2, ``SIGNOFF OPEN lna_core``: the three noise figure rows below stand in ``signoff/pending``; fault caught
+     - -16.68 (tt), -17.73 (slow), -14.81 (fast)
+     - 198753 um2, ``SIGNOFF PASS lna_core``, fault caught
    * - ``signoff/lna_core.toml``
      - core_gain_tt, _slow, _fast: core gain from the source EMF to OUT1, plus 6 dB, at 666 MHz with the bias of code 19, same bench
      - the schematic's 15.60, 16.81 and 13.88 dB within 0.3 dB
-     - 15.41 (tt), 16.55 (slow), 13.79 (fast)
+     - 15.62 (tt), 16.76 (slow), 13.98 (fast)
      - met
    * - ``signoff/lna_core.toml``
      - core_nf_tt, _slow, _fast: noise figure of the core at 666 MHz, same bench
-     - the schematic's 3.51, 2.72 and 4.52 dB plus 0.2 dB
-     - 3.98 (tt), 3.21 (slow), 4.94 (fast)
-     - missed, pending
+     - the schematic's 3.51, 2.72 and 4.52 dB plus 0.2 dB, with the bench's follower as it then stood (200 um at L 0.25 um, sink without degeneration)
+     - 3.49 (tt), 2.81 (slow), 4.32 (fast)
+     - met
    * - ``signoff/lna_core.toml``
      - wiring_m1_source, wiring_gate_path, wiring_rl_drain, wiring_rl_vdd, wiring_bleed, at 85 C (fast)
      - 0.3, 4, 1 and 1 ohm, 20 mV
@@ -295,7 +305,7 @@ Wiring for current and RF
 
 Every net that carries more than about 0.5 mA, and every RF net, is drawn for its current at code 63 and 85 C and for a resistance budget, with cut arrays at every change of layer. The kit's ratings (tech LEF, average at 90 C) are 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, 10.17 mA/um on metal 5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA for one cut of mcon, via 1, via 2, via 3 and via 4. Magic's resistance extraction takes one contact area as one node, so ``via`` lays a long array in pieces at most 2.5 um long.
 
-The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (for lna_core, its rows in the clean-clone CI runs of 247af3c, 7c81348 and 6a33c5b, which agree; for the other three cells, ``signoff extract`` at 247af3c with the bench run by hand; the cells have not changed since), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
+The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (for lna_core, its rows in the clean-clone CI runs of 247af3c, 7c81348 and 6a33c5b, which agree; for rf_buffer, its rows in ``signoff run signoff/rf_buffer.toml`` on the drawing of the commit that carries this table; for gm_replica and bias_dac, ``signoff extract`` at 247af3c with the bench run by hand, and bias_dac has changed since only by MBD's degeneration, on no path of the table), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -365,17 +375,22 @@ The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction 
      - metal 5 bar and drops
      - 0.078 ohm (0.762)
      -
-   * - rf_buffer, VDD port to MF's drains, MF to MS, MS to the VSS port
+   * - rf_buffer, VDD port to MF's drains, MF to MS, MS to RS, RS to the VSS port
      - 5.5 mA
-     - metal 2 to 4 into the buses, 10.4 um spine
-     - 0.072, 0.229 and 0.019 ohm (1.067, 1.889, 0.697)
+     - metal 2 to 4 into the buses, a metal 2 spine as wide as MF's row, a sheet of metals 2 to 4 from MS's source strap onto RS's upper ends, the VSS bus over their lower ends
+     - 0.044, 0.032, 0.059 and 0.000 ohm (1.370, 0.917, 1.058 and 0.676)
      -
+   * - rf_buffer, OUT1 port to MF's gates, poly included
+     - RF
+     - metal 1 across the n-well ring onto MF's gate connector, poly comb on both gate rows
+     - 4.75 ohm, plus 2.40 ohm of poly by hand, 7.15 ohm (10.53 as extracted)
+     - 10 ohm
 
 The wiring meets every budget, and every net in the table is inside the kit's rating at its current. The last column of MB2's row gives the rating where the budget column of the others gives the resistance budget, since that path's resistance is part of the bleed's. The body tap stripes over M1 and the tied sides of MB2's rings carry only junction leakage. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
 
-The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm.
+The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm. The follower's 5 um fingers at L 0.18 um, combed the same way, have 48.2 x 5 / (12 x 0.18) = 112 ohm of poly and 81 ohm of contacts each, and 80 fingers give 2.40 ohm; MF's earlier 20 fingers of 10 um at L 0.25 um, contacted at one end, gave 48.2 x 40 / 3 + 161 = 804 ohm a finger, about 40 ohm. Magic's RC extraction lumps each finger's poly between its contacts and one gate node, which for M1 reads about three times the distributed figure.
 
-On the RC extraction (``signoff run signoff/lna_core.toml`` in the same CI runs) the core's gain at 666 MHz is 15.41, 16.55 and 13.79 dB at tt, slow and fast, against 15.60, 16.81 and 13.88 dB on the schematic, and its rows are met. Its noise figure is 3.98, 3.21 and 4.94 dB against 3.51, 2.72 and 4.52 dB, and its three rows stand in ``signoff/pending``. At tt 13.6% of F - 1 is the noise of the extracted resistance: the gate path and gate poly 5.3% and VSS 3.3% lead the list that ``lna_core_rf`` prints in those runs, after M1 (42%), RF (15%) and the bench's follower. Without it the figure would be 3.62 dB, worked out by hand from that share. The gate path meets its 4 ohm budget, but that budget alone allows about 0.2 dB, the whole of the row's margin over the schematic.
+On the RC extraction (``signoff run signoff/lna_core.toml`` on the drawing of the commit that carries this table) the core's gain at 666 MHz is 15.62, 16.76 and 13.98 dB at tt, slow and fast, and its noise figure 3.49, 2.81 and 4.32 dB, and every row is met. The bench's follower is a copy of the drawn one (400 um at L 0.18 um over the degenerated sink), whose gate the rf_buffer rows judge. The noise rows' limits were set at the schematic plus 0.2 dB with the bench's earlier follower (3.51, 2.72 and 4.52 dB); on the present bench the schematic reads 3.15, 2.46 and 4.00 dB (``signoff sim signoff/lna_core.toml lna_core_rf --schematic``), so the extraction costs 0.32 to 0.35 dB, more than those 0.2 dB, and the quieter copy of the follower is part of why the rows are met. At fast 10.5% of F - 1 is the noise of the extracted resistance: the wiring of G 5.9% (most of it M1's gate poly as Magic lumps it, see the gate poly by hand above) and VSS 2.8% lead the wiring in the list that ``lna_core_rf`` prints, after M1 (49%), RF (18%) and the follower (7%). Three recorded steps brought the noise figure down from 3.98, 3.21 and 4.94 dB: CBF and CCASP moved under the VDD bus at the bleed pair's gates, with M2's poly comb (4.81 dB at fast); the upper tap stripe over M1 widened and tied to the bus twice more (4.80 dB at fast); and the bench's copy of the follower and sink brought to the drawn rf_buffer (3.62, 2.88 and 4.52 dB with MF at 200 um and L 0.25 um, then the figures above).
 
 The gain was first lost to body resistance. Magic extracts each finger's body through the p-well, or the n-wells of the bleed devices, to the guard ring, and the drain junctions couple X into it. With one tap stripe under M1's guard ring the gain was 14.73 dB at tt. The stripe over M1's upper gate row, MB2's two rows with rings tied on three sides, and the stripes' cuts laid in pieces over continuous local interconnect brought it to 15.41 dB. The layout fault ``m1_source_narrow`` (M1's sources on one via 2 cut and a 0.44 um metal 3 track) takes core_gain_tt out of its window and is caught.
 

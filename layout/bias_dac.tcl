@@ -20,7 +20,8 @@ set MH {W 8 L 0.5 nf 1}
 set MR {W 64 L 0.18 nf 16}
 set MRC {W 80 L 0.15 nf 8}
 set MC {W 2 L 0.15 nf 1}
-set MBD {W 2.4 L 0.5 nf 1}
+set MBD {W 4 L 0.5 nf 1}
+set RBD {L 2.6}
 set RIN {L 1}
 set RX {L 75}
 set MIM {W 30 L 30}
@@ -29,6 +30,7 @@ set caps {CREF VNREF CVB VB CCAS VCAS CBUF1 VBUF CBUF2 VBUF}
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set poly sky130_fd_pr__res_high_po_1p41
+set wide sky130_fd_pr__res_high_po_5p73
 
 # Floor plan, bottom up: the unit array with its output trunks on the right;
 # the NMOS row (bias devices over the array, steering switches and the code
@@ -74,7 +76,7 @@ lassign [dict get $array outline] - - array_right array_top
 # NMOS row
 set tallest [dict get [mos_geometry $nfet 0 0 [lindex $MS 5]] ring_y]
 set row_y [expr {$array_top + $tallest + 1.5}]
-set lanes_b [channel [expr {$row_y + $tallest + 1.4}] {VSS VNREF IREF XR VB VCAS XT VBUF QP CAL_EN ENB SUM VDD
+set lanes_b [channel [expr {$row_y + $tallest + 1.4}] {VSS VNREF IREF XR VB VCAS XT VBUF SB QP CAL_EN ENB SUM VDD
     GOFF G0 G1 G2 G3 G4 G5 GHALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5}]
 
 set cursor 0
@@ -92,7 +94,7 @@ for {set unit 0} {$unit < 8} {incr unit} {
 }
 
 foreach {name size drain gate source} [list \
-        XMBD $MBD VBUF VBUF VSS XMC $MC VCAS VCAS XT XMR $MR XR VB VSS \
+        XMBD $MBD VBUF VBUF SB XMC $MC VCAS VCAS XT XMR $MR XR VB VSS \
         XMRC $MRC VB VCAS XR XMEN $MEN ENB CAL_EN VSS] {
     place $name $nfet $size viagr 100
     foreach terminal {drain gate source} net [list $drain $gate $source] {
@@ -188,7 +190,7 @@ rect m5 $left_r $low_r $bar_right [expr {$bar + 3.0}]
 rect m5 $bar_left $bar $bar_right [expr {$bar + 3.0}]
 
 # capacitors: top plates on metal 4 stubs, bottom plates joined on metal 3
-set lanes_d [channel [expr {[dict get $lanes_c CODEB5] + 1.0}] {VSS VNREF VB VCAS VBUF}]
+set lanes_d [channel [expr {[dict get $lanes_c CODEB5] + 1.0}] {VSS VNREF VB VCAS VBUF SB}]
 set cap_y [expr {[dict get $lanes_d VBUF] + 17.8}]
 set cap_x 16
 foreach {name net} $caps {
@@ -197,9 +199,61 @@ foreach {name net} $caps {
 }
 rect m3 0.07 [expr {$cap_y - 15.2}] [expr {$cap_x - 16.07}] [expr {$cap_y + 15.2}]
 
+# MBD's degeneration right of the capacitors: 25 units in one guard ring,
+# five columns of five, in series up the first column, down the second and
+# so on, each unit's end joined to the next on metal 1. The chain starts on
+# SB at the foot of the first column and ends on VSS at the head of the last.
+set pitch_x 6.21
+set pitch_y 7.28
+set grid_x [snapped [expr {$cap_x - 16 + 2.5 + 2 * $pitch_x + 3.43}] 0.01]
+set grid_y [snapped [expr {[dict get $lanes_c CODEB5] + 1.2 + 2 * $pitch_y + 3.945}] 0.01]
+device XRBD $wide $grid_x $grid_y l [dict get $RBD L] nx 5 m 5 viagr 100
+set chain {}
+for {set column 0} {$column < 5} {incr column} {
+    for {set step 0} {$step < 5} {incr step} {
+        set row [expr {$column % 2 ? 4 - $step : $step}]
+        lappend chain [res_geometry $wide [expr {$grid_x + ($column - 2) * $pitch_x}] \
+            [expr {$grid_y + ($row - 2) * $pitch_y}] [dict get $RBD L]]
+    }
+}
+for {set unit 0} {$unit < 24} {incr unit} {
+    set this [lindex $chain $unit]
+    set next [lindex $chain [expr {$unit + 1}]]
+    set column [expr {$unit / 5}]
+    if {$unit % 5 == 4} {
+        # across to the next column, at the head or the foot
+        set end [expr {$column % 2 ? "bottom" : "top"}]
+        lassign [dict get $this $end] x1 y1 - y2
+        lassign [dict get $next $end] - - x2 -
+        rect m1 $x1 $y1 $x2 $y2
+    } else {
+        # up or down to the next unit in the column
+        set lower [expr {$column % 2 ? $next : $this}]
+        set upper [expr {$column % 2 ? $this : $next}]
+        lassign [dict get $lower top] x1 y1 x2 -
+        lassign [dict get $upper bottom] - - - y2
+        rect m1 $x1 $y1 $x2 $y2
+    }
+}
+lassign [dict get [lindex $chain 0] bottom] x1 y1 x2 y2
+set x [expr {($x1 + $x2) / 2}]
+cut via1 $x [expr {($y1 + $y2) / 2}]
+riser $x [expr {($y1 + $y2) / 2}] [dict get $lanes_d SB]
+land SB [dict get $lanes_d SB] $x
+lassign [dict get [lindex $chain end] top] x1 y1 x2 y2
+set x [expr {($x1 + $x2) / 2}]
+cut via1 $x [expr {($y1 + $y2) / 2}]
+riser $x [expr {($y1 + $y2) / 2}] [dict get $lanes_d VSS]
+land VSS [dict get $lanes_d VSS] $x
+set x [expr {$grid_x + 2 * $pitch_x + [dict get [lindex $chain 0] ring_x]}]
+set y [expr {$grid_y - 2 * $pitch_y}]
+cut via1 $x $y
+riser $x $y [dict get $lanes_d VSS]
+land VSS [dict get $lanes_d VSS] $x
+
 # trunks
-set x [expr {max($right_end, $cap_x - 16) + 1.0}]
-foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF VNREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+set x [expr {max($right_end, $grid_x + 17.0) + 1.0}]
+foreach net {VDD VSS SUM ENB CAL_EN VB VCAS QP VBUF SB VNREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
         CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5} {
     trunk $net $x [list $lanes_b $lanes_c $lanes_d]
     set x [expr {$x + 0.8}]

@@ -177,8 +177,9 @@ proc wire_gate {geometry {reach 0.33}} {
 # bar along both contact rows, with a contact on every inner finger, reaches
 # each finger from both ends and cuts its gate poly to a quarter. The end
 # fingers keep their own single contact, because a dummy's contact head may
-# stand 0.48 um away.
-proc comb {geometry} {
+# stand 0.48 um away. A reach under 0.25 um keeps the metal 1 bars clear of
+# metal 1 on a guard ring's top and bottom sides, as in wire_gate.
+proc comb {geometry {reach 0.33}} {
     dict with geometry {}
     # a matched transistor keeps the columns right of each of its gates
     if {![info exists gates]} {set gates [lmap column $columns {expr {$column - $pitch / 2}}]}
@@ -188,7 +189,7 @@ proc comb {geometry} {
         set last [expr {[lindex $gates end] + 0.09}]
         rect poly $first [expr {$row - 0.165}] $last [expr {$row + 0.165}]
         rect li $first [expr {$row - 0.085}] $last [expr {$row + 0.085}]
-        rect m1 $first [expr {$row - 0.115 * $outward}] $last [expr {$row + 0.33 * $outward}]
+        rect m1 $first [expr {$row - 0.115 * $outward}] $last [expr {$row + $reach * $outward}]
         foreach gate [lrange $gates 1 end-1] {
             foreach layer {pc mcon} {
                 rect $layer [expr {$gate - 0.085}] [expr {$row - 0.085}] [expr {$gate + 0.085}] [expr {$row + 0.085}]

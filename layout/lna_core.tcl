@@ -168,13 +168,22 @@ tap_stripe [expr {$m1_left + 0.3}] [expr {$edge - 0.3}] $stripe
 rect m1 [expr {$edge - 0.4}] [expr {$stripe - 0.06}] [expr {$edge + 0.115}] [expr {$stripe + 0.23}]
 rect m1 [expr {$edge - 0.115}] 0.8 [expr {$edge + 0.115}] [expr {$stripe + 0.23}]
 set x_sheet_foot [expr {$stripe + 1.75}]
+
+# The stripe's body current noise reaches every finger through gmb, so its
+# metal 1 is widened up to MB2's ring and it goes down to the bus twice in
+# every gap between links.
+rect m1 [expr {$m1_left + 0.24}] [expr {$stripe - 0.06}] [expr {$edge - 0.24}] [expr {$stripe + 0.85}]
 for {set k 0} {$k < [llength $links] - 1} {incr k} {
-    if {[lindex $links [expr {$k + 1}]] - [lindex $links $k] < 6} continue
-    set x [expr {[lindex $links $k] + 2.25}]
-    via via1 [expr {$x - 0.5}] [expr {$stripe + 0.005}] [expr {$x + 0.5}] [expr {$stripe + 0.265}]
-    rect m2 [expr {$x - 0.56}] [expr {$stripe - 0.055}] [expr {$x + 0.56}] [expr {$stripe + 1.35}]
-    stack m2 m5 [expr {$x - 0.45}] [expr {$stripe + 0.48}] [expr {$x + 0.45}] [expr {$stripe + 1.28}]
-    rect m5 [expr {$x - 0.8}] $bus_high [expr {$x + 0.8}] [expr {$stripe + 1.59}]
+    set gap [expr {[lindex $links [expr {$k + 1}]] - [lindex $links $k]}]
+    if {$gap < 6} continue
+    set ties [expr {$gap < 9.8 ? {2.25} : {2.25 7.75}}]
+    foreach offset $ties {
+        set x [expr {[lindex $links $k] + $offset}]
+        via via1 [expr {$x - 0.5}] [expr {$stripe + 0.005}] [expr {$x + 0.5}] [expr {$stripe + 0.73}]
+        rect m2 [expr {$x - 0.56}] [expr {$stripe - 0.055}] [expr {$x + 0.56}] [expr {$stripe + 1.35}]
+        stack m2 m5 [expr {$x - 0.45}] [expr {$stripe + 0.48}] [expr {$x + 0.45}] [expr {$stripe + 1.28}]
+        rect m5 [expr {$x - 0.8}] $bus_high [expr {$x + 0.8}] [expr {$stripe + 1.59}]
+    }
 }
 
 # Gate feed from the CIN plates: metal 2 strips under the bus at every
@@ -238,6 +247,9 @@ via via3 [expr {$x_sheet_left + 0.06}] [expr {$low + 0.08}] [expr {$p1_right - 0
 set x_m2 152.0
 set m2 [mos XM2 $nfet $x_m2 $y_cascode $M2 viagr 100]
 set m2_wires [wire_mos $m2]
+# M2's gate noise reaches OUT1 through the capacitance at X, so its 7.5 um
+# fingers are combed like M1's
+comb $m2
 lassign [strap_up $m2 $m2_wires source] - x_sheet_right
 lassign [strap_up $m2 $m2_wires drain] out1_left out1_right
 hook $m2 $m2_wires gate VCAS [lane VCAS]
@@ -296,14 +308,58 @@ rect m5 [expr {$x_rf - 1.0}] [expr {$y_out1 - 1.5}] 165.31 [expr {$y_out1 + 1.5}
 rect m3 [expr {$x_rf - 1.0}] [expr {$rf_top - 1.0}] [expr {$x_rf + 1.0}] [expr {$y_out1 + 1.26}]
 land OUT1 $y_out1 $x_rf
 
-# VDD bus over the stack and across the trunks
-rect m3 $x_sheet_left [expr {$y_load + 0.76}] $edge $top
-rect m4 0 [expr {$y_load + 4.3}] $edge $top
-rect m5 0 [expr {$y_load + 4.3}] $edge $top
-via via3 0.3 [expr {$y_load + 4.6}] [expr {$edge - 0.3}] [expr {$top - 0.3}]
-via via4 0.6 [expr {$y_load + 4.9}] [expr {$edge - 0.6}] [expr {$top - 0.6}]
-rect m4 [expr {$left_end + 0.6}] [expr {$y_load + 4.3}] 0 $top
-rect m5 [expr {$left_end + 0.6}] [expr {$y_load + 4.3}] 0 $top
+# Bleed filter capacitors under the VDD bus, beside the gates that they
+# hold: CBF on MB1's gate and the two CCASP units on MB2's. Each top plate
+# is the bus itself, and each bottom plate reaches its gate on a wide metal
+# 3 column left of the rows, so that no wiring lies between a capacitor and
+# its gate. The bus's metal 4 is notched over each unit's own metal 4 strip
+# on the bottom plate.
+set y_filter [expr {$y_load + 22.7}]
+set filter_x {}
+foreach k {0 1 2} {lappend filter_x [expr {18.93 + 33.4 * $k}]}
+foreach name {CBF1 CCASP1 CCASP2} x $filter_x {
+    device X$name $mim $x $y_filter w 30 l 30
+}
+set plate_top [expr {$y_filter + 15.2}]
+set plate_right [expr {[lindex $filter_x end] + 15.93}]
+set gate_row [expr {[dict get $mb1 top] + 0.2}]
+rect m3 0.0 $gate_row 1.8 [expr {$y_filter + 5.0}]
+rect m3 1.8 $gate_row 2.25 [expr {$gate_row + 2.5}]
+rect m3 1.8 [expr {$y_filter - 5.0}] 3.1 [expr {$y_filter + 5.0}]
+set gate_row [expr {[dict get $mb2b top] - 0.15}]
+set strip [expr {$plate_top + 1.4}]
+rect m3 -2.6 $gate_row -0.4 [expr {$strip + 1.6}]
+rect m3 -0.4 $gate_row 2.25 [expr {$gate_row + 1.0}]
+rect m3 -2.6 $strip $plate_right [expr {$strip + 1.6}]
+foreach x [lrange $filter_x 1 end] {
+    rect m3 [expr {$x - 12.0}] [expr {$plate_top - 1.0}] [expr {$x + 12.0}] $strip
+}
+
+# VDD bus over the stack and across the trunks, kept off the capacitors'
+# bottom plates on metal 3
+set band_low [expr {$y_filter - 15.7}]
+set band_high [expr {$y_filter + 15.7}]
+set vdd_low [expr {$y_load + 4.3}]
+rect m3 $x_sheet_left [expr {$y_load + 0.76}] $edge [expr {$y_filter - 16.7}]
+rect m3 [expr {$plate_right + 1.54}] [expr {$y_filter - 16.7}] $edge $top
+rect m4 0 $vdd_low $edge $top
+rect m5 0 $vdd_low $edge $top
+via via3 3.5 [expr {$y_load + 4.6}] [expr {$edge - 0.3}] [expr {$y_filter - 16.9}]
+via via3 [expr {$plate_right + 1.84}] [expr {$y_filter - 16.1}] [expr {$edge - 0.3}] [expr {$top - 0.3}]
+via via4 0.6 [expr {$y_load + 4.9}] [expr {$edge - 0.6}] [expr {$band_low - 1.2}]
+via via4 0.6 [expr {$band_high + 1.2}] [expr {$edge - 0.6}] [expr {$top - 0.6}]
+set left 0.6
+foreach x $filter_x {
+    via via4 $left [expr {$band_low - 0.2}] [expr {$x + 13.5}] [expr {$band_high + 0.2}]
+    set left [expr {$x + 16.95}]
+}
+via via4 $left [expr {$band_low - 0.2}] [expr {$edge - 0.6}] [expr {$band_high + 0.2}]
+foreach x $filter_x {
+    box values [snapped [expr {$x + 14.075}]]um [snapped $band_low]um [snapped [expr {$x + 16.45}]]um [snapped $band_high]um
+    erase m4
+}
+rect m4 [expr {$left_end + 0.6}] $vdd_low 0 $top
+rect m5 [expr {$left_end + 0.6}] $vdd_low 0 $top
 
 # Decoupling: two rows of MCD under forty RCD units. Each MCD is drawn as
 # two halves of two fingers in their own guard rings, because the middle
@@ -467,9 +523,9 @@ foreach {name model size top bottom} [list XRSP $wide $RSP SP VDD XRBF $narrow $
 }
 
 set units {
-    {CBF VDD VBPF CS SEN VSS CCASP VDD VCASP CCASP VDD VCASP CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
+    {CS SEN VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
     {CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
-    {CC CTL VSS CC CTL VSS CC CTL VSS CC CTL VSS}
+    {CC CTL VSS}
 }
 set mim_lanes {}
 set floor [expr {[dict get $lanes_3 REF] + 0.8}]

@@ -2,8 +2,10 @@ source [file join [file dirname [info script]] common.tcl]
 start rf_buffer
 
 # sizes, as in the schematic
-set MF {W 200 L 0.25 nf 20}
-set MS {W 300 L 0.5 nf 30}
+set MF {W 400 L 0.18 nf 80}
+set MS {W 500 L 0.5 nf 50}
+set RS {L 2.6}
+set degeneration_units 5
 set MCD {W 120 L 8 nf 4}
 set RCD {L 0.6}
 set units 4
@@ -11,15 +13,20 @@ set units 4
 set nfet sky130_fd_pr__nfet_01v8
 set wide sky130_fd_pr__res_high_po_5p73
 
-# Floor plan: the sink at the origin and the follower's deep n-well above it,
-# the four decoupling capacitors in a row on the right with their dampers
-# over them, a VSS bus along the foot of the cell and a VDD bus along its
-# top. The deep n-well reaches 1.72 um past the follower's guard ring, so
-# that its n-well ring clears the ring's tap by 0.6 um.
+# Floor plan: the sink's degeneration units in a row on the VSS bus, the sink
+# over them and the follower's deep n-well above it, the four decoupling
+# capacitors in a row on the right with their dampers over them, a VSS bus
+# along the foot of the cell and a VDD bus along its top. The deep n-well
+# reaches 1.72 um past the follower's guard ring, so that its n-well ring
+# clears the ring's tap by 0.6 um.
 set margin 1.72
+set vss_bus {-10.6 -6.6}
+set unit_shape [res_geometry $wide 0 0 [dict get $RS L]]
+set degeneration_y [snapped [expr {[lindex $vss_bus 1] + 0.3 + [dict get $unit_shape ring_y]}] 0.01]
 set sink [mos_geometry $nfet 0 0 $MS]
+set sink_y [snapped [expr {$degeneration_y + [dict get $unit_shape ring_y] + 0.6 + [dict get $sink ring_y]}] 0.01]
 set follower [mos_geometry $nfet 0 0 $MF]
-set follower_y [expr {[dict get $sink ring_y] + 3.5 + $margin + [dict get $follower ring_y]}]
+set follower_y [expr {$sink_y + [dict get $sink ring_y] + 3.5 + $margin + [dict get $follower ring_y]}]
 set well_x [expr {[dict get $follower ring_x] + $margin}]
 set well_y [expr {[dict get $follower ring_y] + $margin}]
 
@@ -28,7 +35,6 @@ set well_y [expr {[dict get $follower ring_y] + $margin}]
 set HALF [dict replace $MCD W [expr {[dict get $MCD W] / 2}] nf [expr {[dict get $MCD nf] / 2}]]
 set capacitor [mos_geometry $nfet 0 0 $HALF]
 set damper [res_geometry $wide 0 0 [dict get $RCD L]]
-set vss_bus {-10.6 -6.6}
 set cap_y [snapped [expr {[lindex $vss_bus 1] + 0.3 + [dict get $capacitor ring_y]}] 0.01]
 set res_y [expr {$cap_y + [dict get $capacitor ring_y] + [dict get $damper ring_y] + 0.3}]
 set vdd_bus [list [expr {$res_y + 0.52}] [expr {$res_y + [dict get $damper ring_y] + 3.6}]]
@@ -37,12 +43,12 @@ set vdd_bus [list [expr {$res_y + 0.52}] [expr {$res_y + [dict get $damper ring_
 # The guard rings are tied to metal 1 on three sides. The top and bottom
 # rows of cuts stop short of the right-hand column, which reaches the
 # corners, and metal 1 patches join them there.
-set sink [mos XMS $nfet 0 0 $MS viagr 100 viagt 95 viagb 95]
+set sink [mos XMS $nfet 0 $sink_y $MS viagr 100 viagt 95 viagb 95]
 set follower [mos XMF $nfet 0 $follower_y $MF viagr 100 viagt 90 viagb 90]
 foreach device [list $sink $follower] {
     set x [expr {[dict get $device x] + [dict get $device ring_x]}]
     foreach y [list [expr {[dict get $device y] - [dict get $device ring_y]}] [expr {[dict get $device y] + [dict get $device ring_y]}]] {
-        rect m1 [expr {$x - 1.0}] [expr {$y - 0.115}] [expr {$x + 0.1}] [expr {$y + 0.115}]
+        rect m1 [expr {$x - 1.6}] [expr {$y - 0.115}] [expr {$x + 0.1}] [expr {$y + 0.115}]
     }
 }
 
@@ -60,21 +66,41 @@ via mcon [expr {$tap_x - 0.085}] {*}[lrange $drain 0 0] [expr {$tap_x + 0.085}] 
 column_via $tap_x {*}$drain
 column_via [dict get $follower ring_x] {*}[dict get $follower_wires source]
 
-# sink: source and guard ring to VSS
+# gate poly contacted at both ends of every finger
+comb $follower 0.22
+
+# sink: source strap to the degeneration units, guard ring to VSS
 set sink_ring [expr {[dict get $sink ring_x] + 0.19}]
-set sink_wires [wire_mos $sink {} $sink_ring 0 0.22]
-column_via [dict get $sink ring_x] {*}[dict get $sink_wires source]
+set sink_wires [wire_mos $sink {} {} 0 0.22]
+
+# degeneration units side by side in one guard ring, its foot tied to VSS
+device XRS $wide 0 $degeneration_y l [dict get $RS L] nx $degeneration_units viagb 100
+# the generator's pitch: a unit's 5.73 um and 0.48 um between units
+set step 6.21
+set units_rs {}
+for {set unit 0} {$unit < $degeneration_units} {incr unit} {
+    set x [expr {($unit - ($degeneration_units - 1) / 2.0) * $step}]
+    lappend units_rs [res_geometry $wide $x $degeneration_y [dict get $RS L]]
+}
 
 # output spine from the follower's source strap down to the sink's drain strap
 set spine [expr {[lindex [dict get $follower columns] end] - 0.2}]
 rect m2 -$spine [lindex [dict get $sink_wires drain] 1] $spine [lindex [dict get $follower_wires source] 1]
 
-# guard rings' lower sides onto the metal 2 below them, the follower's on the spine
+# guard rings' lower sides onto the metal 2 below them: the follower's on the
+# spine, the degeneration units' on the VSS bus
 set follower_foot [expr {$follower_y - [dict get $follower ring_y]}]
 via via1 [expr {-$spine + 0.1}] [expr {$follower_foot - 0.075}] [expr {$spine - 0.1}] [expr {$follower_foot + 0.075}]
-set sink_foot [expr {-[dict get $sink ring_y]}]
-set sink_span [expr {[dict get $sink ring_x] - 0.8}]
-via via1 -$sink_span [expr {$sink_foot - 0.075}] $sink_span [expr {$sink_foot + 0.075}]
+set unit_foot [expr {$degeneration_y - [dict get $unit_shape ring_y]}]
+set unit_span [expr {[lindex [dict get [lindex $units_rs end] bottom] 2] - 0.3}]
+via via1 -$unit_span [expr {$unit_foot - 0.075}] $unit_span [expr {$unit_foot + 0.075}]
+
+# The sink's ring reaches VSS only through a metal 1 strap from its lower
+# right-hand corner to the bus, because its lower side lies under the source sheet.
+set corner_x [dict get $sink ring_x]
+set bus_top [lindex $vss_bus 1]
+rect m1 [expr {$corner_x - 0.3}] [expr {$bus_top - 2.0}] [expr {$corner_x + 0.1}] [expr {$sink_y - [dict get $sink ring_y] + 0.115}]
+via via1 [expr {$corner_x - 0.23}] [expr {$bus_top - 1.9}] [expr {$corner_x + 0.03}] [expr {$bus_top - 0.3}]
 
 # OUT1 from outside the deep n-well onto the follower's gate connector
 set gate_x [dict get $follower_wires gate]
@@ -121,11 +147,25 @@ foreach resistor $dampers {
 }
 set right [expr {$last + 0.7}]
 
-# VSS bus under the sink and the capacitors, the sink's source strap stacked into it
+# The sink's source strap runs down as a sheet of metals 2 to 4 onto the
+# upper ends of the degeneration units, and the VSS bus rises over their
+# lower ends, so each unit's current runs straight down.
 set sink_left [expr {[lindex [dict get $sink columns] 0] - 0.2}]
+set sink_right [expr {[lindex [dict get $sink columns] end] + 0.2}]
 set source_top [lindex [dict get $sink_wires source] 1]
-rect m2 $sink_left [lindex $vss_bus 0] $sink_ring $source_top
-plate m2 m4 $sink_left [lindex $vss_bus 0] $sink_ring [expr {$source_top - 0.1}]
+set upper_low [expr {[lindex [dict get [lindex $units_rs 0] top] 1] - 0.06}]
+set lower_high [expr {[lindex [dict get [lindex $units_rs 0] bottom] 3] + 0.06}]
+rect m2 $sink_left $upper_low $sink_right $source_top
+plate m2 m4 $sink_left $upper_low $sink_right [expr {$source_top - 0.1}]
+foreach resistor $units_rs {
+    foreach end {top bottom} {
+        lassign [dict get $resistor $end] x1 y1 x2 y2
+        via via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
+# VSS bus under the degeneration units and the capacitors
+plate m2 m4 $sink_left [lindex $vss_bus 0] $sink_right $lower_high
 plate m2 m4 $sink_left [lindex $vss_bus 0] $right [lindex $vss_bus 1]
 
 # VDD bus over the dampers, the follower's drain strap stacked up into it

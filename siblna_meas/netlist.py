@@ -52,6 +52,32 @@ def instances(text):
     return cells
 
 
+def net_of(node):
+    """The net of an extracted node: Magic names a net's other pieces NET__piece."""
+    return node.split("__")[0].lower()
+
+
+def wiring_resistors(text):
+    """Extracted wiring resistors (Rw...) of each .subckt and their nets: {cell: {name: net}}."""
+    cells = {}
+    cell = None
+    for line in logical_lines(text):
+        words = line.split()
+        if SUBCKT.match(line):
+            cell = words[1].lower()
+            cells[cell] = {}
+        elif ENDS.match(line):
+            cell = None
+        elif cell is not None and words[0][:2].lower() == "rw":
+            if len(words) < 4:
+                raise ValueError(f"wiring resistor without two nodes and a value: {line}")
+            low, high = net_of(words[1]), net_of(words[2])
+            if low != high:
+                raise ValueError(f"wiring resistor {words[0]} joins two nets, {low} and {high}")
+            cells[cell][words[0].lower()] = low
+    return cells
+
+
 def device_label(model, nodes):
     """A name for a kit device that the fingers of one drawn device share.
 
@@ -61,6 +87,7 @@ def device_label(model, nodes):
     """
     kit = KIT_MODEL.match(model)
     short = kit.group(1) if kit else model
+    nodes = [net_of(node) for node in nodes]
     if kit and ("fet" in short) and len(nodes) == 4:
         drain, gate, source, _ = nodes
         low, high = sorted((drain, source))
@@ -69,13 +96,16 @@ def device_label(model, nodes):
     return f"{short} {low} to {high}"
 
 
-def group_devices(noise, cells, top_cell):
+def group_devices(noise, cells, top_cell, wiring=None):
     """Sums device noise over the devices that share a label.
 
     noise maps instance paths below the bench (xdut.xcore.x592) to densities;
     cells comes from instances() and holds top_cell, the cell that xdut places.
-    A path whose device is not a kit device keeps its own name.
+    wiring, from wiring_resistors(), sums each cell's extracted wiring by net
+    under the label OWNER wiring of NET. A path whose device is not a kit
+    device or a wiring resistor keeps its own name.
     """
+    wiring = wiring or {}
     groups = defaultdict(float)
     for path, value in noise.items():
         names = path.lower().split(".")
@@ -83,6 +113,9 @@ def group_devices(noise, cells, top_cell):
         cell = top_cell.lower() if names[0] == "xdut" else None
         owner = []
         for index, name in enumerate(names[1:] if cell else []):
+            if index == len(names) - 2 and name in wiring.get(cell, {}):
+                label = " ".join(owner + [f"wiring of {wiring[cell][name]}"])
+                break
             if cell not in cells or name not in cells[cell]:
                 break
             model, nodes = cells[cell][name]

@@ -7,8 +7,11 @@ from scipy.constants import k as BOLTZMANN
 PRINTED = re.compile(r"^\s*((?:on|in)oise\S*|frequency)\s*=\s*(\S*)\s*$")
 TOTALS = ("onoise_spectrum", "inoise_spectrum")
 
-# elements that the kit's device cells add below the instance that a schematic places
-KIT_INNER = re.compile(r"^(?:[mdqr]sky130_fd_pr__\w+|x0|rbody|rhead)$")
+# elements that the kit's device cells add below the instance that a schematic places; x0
+# only holds a resistor's body and heads, and is otherwise an instance of the design's own
+# (Magic names the first device of an extracted cell X0)
+KIT_INNER = re.compile(r"^(?:[mdqr]sky130_fd_pr__\w+|rbody|rhead)$")
+RESISTOR_INNER = re.compile(r"^(?:rbody|rhead)$")
 
 
 def noise_figure_db(out_noise_total_v2_per_hz, out_noise_source_v2_per_hz, gain_from_emf, rs=50.0, t0=290.0):
@@ -139,7 +142,11 @@ def device_of(element):
     """Instance path of the device that holds an element (r.xdut.xcore.xrl.x0.rbody gives xdut.xcore.xrl)."""
     path = element[2:] if element[1:2] == "." else element
     names = path.split(".")
+    resistor = False
     while len(names) > 1 and KIT_INNER.match(names[-1]):
+        resistor = resistor or bool(RESISTOR_INNER.match(names[-1]))
+        names.pop()
+    if resistor and len(names) > 1 and names[-1] == "x0":
         names.pop()
     return ".".join(names)
 
@@ -153,7 +160,7 @@ def device_noise(densities):
 
 
 def contributors(densities, source, count=5, group=None):
-    """The count largest devices other than source, each with its share of F - 1.
+    """The count largest devices other than source (all with count None), each with its share of F - 1.
 
     F - 1 is in proportion to the output noise less the source's own share, so
     the shares of all devices but the source add up to 1. group, if given, maps

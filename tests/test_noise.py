@@ -155,10 +155,14 @@ def test_devices_gather_their_parts_and_kit_elements():
     frequency, densities = printed_noise(printed(KIT_ROWS))
     assert frequency == 666e6
     devices = device_noise(densities)
-    assert devices == pytest.approx({"xdut.xcore.xm1": 6e-18, "xdut.xcore.xrf": 3e-18, "xdut.xbc0": 1e-20,
+    assert devices == pytest.approx({"xdut.xcore.xm1": 6e-18, "xdut.xcore.xrf": 3e-18, "xdut.xbc0.x0": 1e-20,
                                      "rsource": 5e-18})
     assert device_of("m.x1.m1") == "x1.m1"
+    # a standard cell's transistors keep their own names
+    assert device_of("m.xdut.xbc0.x0.msky130_fd_pr__nfet_01v8") == "xdut.xbc0.x0"
     assert device_of("r.xdut.xcore.xrl.x0.rbody") == "xdut.xcore.xrl"
+    # Magic names the first finger of an extracted cell X0, which is no kit cell's inner part
+    assert device_of("m.xbuf.x0.msky130_fd_pr__nfet_01v8") == "xbuf.x0"
     assert device_of("rsource") == "rsource"
 
 
@@ -175,8 +179,8 @@ def test_grouped_contributors_sum_before_ranking():
     _, densities = printed_noise(printed(KIT_ROWS))
 
     def pair(noise):
-        merged = {"rf and buffer": noise["xdut.xcore.xrf"] + noise["xdut.xbc0"]}
-        merged.update({name: value for name, value in noise.items() if name not in ("xdut.xcore.xrf", "xdut.xbc0")})
+        merged = {"rf and buffer": noise["xdut.xcore.xrf"] + noise["xdut.xbc0.x0"]}
+        merged.update({name: value for name, value in noise.items() if name not in ("xdut.xcore.xrf", "xdut.xbc0.x0")})
         return merged
 
     ranked = contributors(densities, "rsource", count=2, group=pair)

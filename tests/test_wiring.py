@@ -120,6 +120,8 @@ def test_gate_poly_by_hand():
     assert wiring.gate_poly(8, 0.18, 80) == pytest.approx(10.9422, rel=1e-5)
     # 48.2 * 2 / (3 * 0.18) + 161.3 / 2 over 320 fingers, two cuts a finger
     assert wiring.gate_poly(2, 0.18, 320, contacts=2) == pytest.approx(0.809902, rel=1e-5)
+    # the follower: 48.2 * 5 / (12 * 0.18) + 161.3 / 2 over 80 fingers
+    assert wiring.gate_poly(5, 0.18, 80, ends=2) == pytest.approx(2.402801, rel=1e-5)
     with pytest.raises(ValueError):
         wiring.gate_poly(2, 0.18, 320, ends=3)
 
@@ -128,35 +130,59 @@ def bench(*arguments):
     return subprocess.run([sys.executable, str(BENCH), *arguments], capture_output=True, text=True)
 
 
-def test_bench_prints_the_figures():
-    run = bench("rf_buffer", "--netlist", str(CASES / "wiring_rf_buffer.spice"), "--temp", "27")
+def buffer_figures(temp):
+    """The figures that the bench prints for the rf_buffer case at temp."""
+    run = bench("rf_buffer", "--netlist", str(CASES / "wiring_rf_buffer.spice"), "--temp", temp)
     assert run.returncode == 0, run.stderr
-    printed = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    return dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+
+
+def test_bench_prints_the_figures():
+    printed = buffer_figures("27")
     # each terminal's nearest resistor reaches the port here, so the wiring alone is nil
     assert float(printed["follower_drain_ohm"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["follower_drain_extracted_ohm"]) == pytest.approx(1.0, rel=1e-5)
     assert float(printed["rfout_ohm"]) == pytest.approx(0.4, rel=1e-5)
-    # the sinks' bodies sit on the port's node, so no nearer metal stands between
-    assert float(printed["sink_source_ohm"]) == pytest.approx(1.5, rel=1e-5)
-    assert float(printed["sink_source_extracted_ohm"]) == pytest.approx(1.5, rel=1e-5)
+    # half the current crosses the 0.4 ohm strip and all of it the 0.2 ohm one; the
+    # extraction adds 1 ohm and 2 ohm contacts at half the current
+    assert float(printed["sink_source_ohm"]) == pytest.approx(0.4, rel=1e-5)
+    assert float(printed["sink_source_extracted_ohm"]) == pytest.approx(1.9, rel=1e-5)
+    # the units' VSS ends meet on one node 0.1 ohm from the port
+    assert float(printed["sink_return_ohm"]) == pytest.approx(0.1, rel=1e-5)
+    assert float(printed["sink_return_extracted_ohm"]) == pytest.approx(1.1, rel=1e-5)
+
+
+def test_bench_adds_the_follower_gate_poly():
+    printed = buffer_figures("27")
+    # 1 A through the 2 ohm strip and half of it through the 1 ohm bar: 2 + 0.25 ohm
+    assert float(printed["follower_gate_wiring_ohm"]) == pytest.approx(2.25, rel=1e-5)
+    # each finger's 50 ohm lump carries half: 2.25 + 2 * 0.25 * 50 ohm
+    assert float(printed["follower_gate_wiring_extracted_ohm"]) == pytest.approx(27.25, rel=1e-5)
+    # two fingers of 5 um at L 0.18 um, both ends contacted
+    poly = wiring.gate_poly(5, 0.18, 2, ends=2)
+    assert float(printed["follower_poly_ohm"]) == pytest.approx(poly, rel=1e-5)
+    assert float(printed["follower_gate_ohm"]) == pytest.approx(2.25 + poly, rel=1e-5)
 
 
 def test_bench_raises_the_wiring_with_temperature():
-    run = bench("rf_buffer", "--netlist", str(CASES / "wiring_rf_buffer.spice"), "--temp", "85")
-    assert run.returncode == 0, run.stderr
-    printed = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
-    assert float(printed["sink_source_extracted_ohm"]) == pytest.approx(1.5 * (1 + 3.424e-3 * 58), rel=1e-5)
+    printed = buffer_figures("85")
+    assert float(printed["sink_source_extracted_ohm"]) == pytest.approx(1.9 * (1 + 3.424e-3 * 58), rel=1e-5)
+    # the gate poly stays at its nominal value
+    poly = wiring.gate_poly(5, 0.18, 2, ends=2)
+    assert float(printed["follower_gate_ohm"]) == pytest.approx(2.25 * (1 + 3.424e-3 * 58) + poly, rel=1e-5)
     assert bench("rf_buffer", "--netlist", str(CASES / "wiring_rf_buffer.spice")).returncode != 0
 
 
 def test_bench_fails_without_its_devices(tmp_path):
     text = (CASES / "wiring_rf_buffer.spice").read_text()
     broken = tmp_path / "rf_buffer.spice"
-    broken.write_text("\n".join(line for line in text.splitlines() if "VBUF vss" not in line and "VBUF rfout" not in line))
+    broken.write_text("\n".join(line for line in text.splitlines() if "VBUF ss" not in line and "VBUF rfout" not in line))
     run = bench("rf_buffer", "--netlist", str(broken), "--temp", "27")
     assert run.returncode != 0
     assert "rfout_ohm" in run.stderr and "sink_source_ohm" in run.stderr
     assert "follower_drain_ohm = " in run.stdout
+    assert "follower_gate_ohm = " in run.stdout
+    assert "sink_return_ohm = " in run.stdout
 
     assert bench("lna_core", "--netlist", str(CASES / "wiring_rf_buffer.spice"), "--temp", "27").returncode != 0
     assert bench("rf_buffer", "--netlist", str(tmp_path / "missing.spice"), "--temp", "27").returncode != 0

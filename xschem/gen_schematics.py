@@ -152,9 +152,14 @@ def decoupling(sheet, units):
 def rf_buffer():
     sheet = Sheet([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "OUT1"), ("opin", "RFOUT"), ("ipin", "VBUF")])
     sheet.group("source follower")
-    sheet.mos("nfet", "MF", "VDD", "OUT1", "RFOUT", "RFOUT", 200, 0.25, 20,
-              "own p-well over deep n-well, body on source; the well junction is a wire load in the top")
-    sheet.mos("nfet", "MS", "RFOUT", "VBUF", "VSS", "VSS", 300, 0.5, 30, "5 mA sink")
+    sheet.mos("nfet", "MF", "VDD", "OUT1", "RFOUT", "RFOUT", 400, 0.18, 80,
+              "wide and short for gm at 5 mA, its noise being most of the buffer's; 5 um fingers combed at both "
+              "ends keep the gate poly near 2.4 ohm; own p-well over deep n-well, body on source")
+    sheet.mos("nfet", "MS", "RFOUT", "VBUF", "SS", "VSS", 500, 0.5, 50,
+              "5 mA sink; wide for a low overdrive, so it stays saturated at slow above the 0.22 V across RS")
+    sheet.resistor("r5", "RS", "SS", "VSS", 2.6,
+                   "43 ohm in five units, gm RS near 2, cuts the sink's noise current about threefold; "
+                   "1.1 mA a unit, 190 uA/um against the kit's 500", count=5)
 
     decoupling(sheet, 4)
     sheet.write("rf_buffer")
@@ -222,7 +227,11 @@ def bias_dac():
         sheet.mos("nfet", f"MK{unit}", "QP", "VNREF", "VSS", "VSS", 2, 4, 1, "40 uA" if unit == 0 else None)
     sheet.mos("pfet", "MQ", "QP", "QP", "VDD", "VDD", 8, 0.5)
     sheet.mos("pfet", "MH", "VBUF", "QP", "VDD", "VDD", 8, 0.5)
-    sheet.mos("nfet", "MBD", "VBUF", "VBUF", "VSS", "VSS", 2.4, 0.5, 1, "1:125 of the buffer sink")
+    sheet.mos("nfet", "MBD", "VBUF", "VBUF", "SB", "VSS", 4, 0.5, 1, "1:125 of the buffer sink")
+    for unit in range(25):
+        sheet.resistor("r5", f"RBD{unit}", "SB" if unit == 0 else f"SB{unit}", "VSS" if unit == 24 else f"SB{unit + 1}",
+                       2.6, "25 of the sink's five RS units in series, 125 RS, so the ratio holds over corners"
+                       if unit == 0 else None)
     sheet.capacitor("CBUF", "VBUF", "VSS", 30, 30, 2, "keeps RFOUT off the sink gate")
     sheet.write("bias_dac")
 

@@ -54,8 +54,9 @@ MRC = ("nfet_01v8", 0.15, {"gate": "VCAS", "channel": "VB"})
 MPRS = ("pfet_01v8", 0.15, {"gate": "ENB", "channel": "IREP"})
 MPB = ("pfet_01v8", 0.5, {"gate": "SUM", "channel": "PB"})
 MPR = ("pfet_01v8", 0.5, {"gate": "SUM", "channel": "RP"})
-MF = ("nfet_01v8", 0.25, {"gate": "OUT1"})
+MF = ("nfet_01v8", 0.18, {"gate": "OUT1"})
 MS = ("nfet_01v8", 0.5, {"gate": "VBUF"})
+RS = ("res_high_po_5p73", 2.6, {"end": "SS"})
 
 # a side is a port, or devices with the role of their terminal on the path's net
 PATHS = {
@@ -88,7 +89,9 @@ PATHS = {
     "rf_buffer": [
         ("follower_drain_ohm", "drop", "VDD", ["port"], [(MF, "channel")], "buffer"),
         ("rfout_ohm", "drop", "RFOUT", [(MF, "channel")], [(MS, "channel")], "buffer"),
-        ("sink_source_ohm", "drop", "VSS", [(MS, "channel")], ["port"], "buffer"),
+        ("sink_source_ohm", "drop", "SS", [(MS, "channel")], [(RS, "end")], "buffer"),
+        ("sink_return_ohm", "drop", "VSS", [(RS, "end")], ["port"], "buffer"),
+        ("follower_gate_wiring_ohm", "effective", "OUT1", ["port"], [(MF, "gate")], None),
     ],
 }
 
@@ -98,12 +101,18 @@ PATHS = {
 # NAME_extracted keeps it.
 # The gate's own poly and contacts come by hand instead, from the fingers that the netlist
 # holds: the poly comb contacts each finger at both ends.
-POLY = {"lna_core": ("gate_poly_ohm", M1, 2, 1)}
+POLY = {
+    "lna_core": ("gate_poly_ohm", M1, 2, 1),
+    "rf_buffer": ("follower_poly_ohm", MF, 2, 1),
+}
 
 SUMS = {
     "lna_core": [
         ("gate_path_ohm", ("gate_wiring_ohm", "gate_poly_ohm")),
         ("bleed_drop_mv", ("bleed_vdd_mv", "bleed_s1_mv", "bleed_p1_mv", "bleed_x_mv")),
+    ],
+    "rf_buffer": [
+        ("follower_gate_ohm", ("follower_gate_wiring_ohm", "follower_poly_ohm")),
     ],
 }
 

@@ -30,7 +30,7 @@ The analog top and the logic are joined inside the IP by the nets below. They en
 |---|---|
 | supply VDD | 1.71 to 1.89 V |
 | die temperature | -30 to 85 C |
-| IREF | 20 uA into the pin |
+| IREF | 20 uA into the pin; 18 to 22 uA is the range that the calibration absorbs |
 | CAL_CLK | 10 MHz |
 | source impedance at RFIN | 50 ohm |
 | load at RFOUT | 1 pF in parallel with 1 kohm to the die's VSS (the on-chip mixer) |
@@ -40,7 +40,7 @@ The analog top and the logic are joined inside the IP by the nets below. They en
 
 Every whole-circuit figure is taken with this package model (`spice/package.spice`) between the board and the die, and with the die's own decoupling: 182 pF of MOS capacitance from VDD to VSS in 24 units, each damped by two 107 ohm resistors, so that its resonance with the VDD wire lies near 380 MHz with a Q near 1. Gain is the voltage across the on-chip mixer load over the voltage at the RFIN pin of the package, and S11 is taken at that pin. The model's figures (IIP3) come without the package.
 
-The figures below are taken at three corners of these ranges: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high resistors and capacitors) and fast (ff, 1.89 V, 85 C, low resistors and capacitors). IREF and CAL_CLK were held at the values in the table in every simulation, and other values are not characterised. The calibration absorbs IREF within 10% of 20 uA: at the two crossings of the specification's ranges nearest the ends of the trim range, the search lands within 1 LSB of its sweep reference and the gain stays within 15.64 to 16.37 dB with IREF at 18 and 22 uA (`signoff run crossings/siblna_iref.toml` from commit 247af3c, on the schematics with the package, recorded in `doc/crossings.rst`).
+The figures below are taken at three corners of these ranges: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high resistors and capacitors) and fast (ff, 1.89 V, 85 C, low resistors and capacitors). IREF and CAL_CLK were held at the values in the table in every simulation, and other values are not characterised. IREF must lie within 18 to 22 uA (20 uA within 10%), which the calibration absorbs and no more: at ss, 1.71 V, 85 C with low resistors and capacitors, 18 uA takes the search to code 63, the top of the trim range, with the gain at 15.86 to 16.04 dB, and at ff, 1.89 V, -30 C with high resistors and capacitors, 22 uA takes it to code 0 with the gain at 16.14 to 16.31 dB. Over six such crossings the gain after trim stays within 15.76 to 16.48 dB (`signoff run crossings/siblna_iref.toml` on the drawn cells with the package, at the drawing of the commit that carries this text, recorded in `doc/crossings.rst`).
 
 ## Calibration
 
