@@ -65,7 +65,7 @@ The drawn cells are wired for their currents and extracted with resistance in th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/siblna.toml` of commit 6a33c5b, with the package and the decoupling, made by `.ci/run` on a clean clone with an empty HOME (its last line was SIGNOFF PASS siblna; later commits change a noise-list reader, the drawing script's piece splitter, which writes the same GDS, the way the top bench passes its tone start, and documents, and then redraw rf_buffer with MF at 400 um and L 0.18 um over a degenerated sink, bias_dac with MBD degenerated to match, and lna_core with its bias filter capacitors under the VDD bus, so that the buffer's gain, the trimmed gain and the noise figure of the present drawing differ from the table: at fast the trim still lands at code 26 and the gain reads 15.93 to 16.16 dB against 15.69 to 15.89 below, from `signoff sim signoff/siblna.toml gain --corner fast` on that drawing), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense, except the IIP3 and model rows, which come from the Verilog-A model, and the logic and flow rows. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is the voltage across the mixer load over the voltage at the RFIN pin, after the transistor search with the logic.
+Every figure below comes from one `signoff run signoff/siblna.toml` of commit 6a33c5b, with the package and the decoupling, made by `.ci/run` on a clean clone with an empty HOME (its last line was SIGNOFF PASS siblna; later commits change a noise-list reader, the drawing script's piece splitter, which writes the same GDS, the way the top bench passes its tone start, and documents, and then redraw rf_buffer with MF at 400 um and L 0.18 um over a degenerated sink, bias_dac with MBD degenerated to match, and lna_core with its bias filter capacitors under the VDD bus, so that the buffer's gain, the trimmed gain and the noise figure of the present drawing differ from the table: the trims still land at codes 13, 6 and 26, and the gain reads 16.23 to 16.38, 16.29 to 16.40 and 15.93 to 16.16 dB at tt, slow and fast against the table's 16.02 to 16.15, 16.16 to 16.27 and 15.69 to 15.89, from `signoff sim signoff/siblna.toml gain` at each corner on that drawing, with the buffer's sink at 4.83 mA at tt from its headroom bench), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense, except the IIP3 and model rows, which come from the Verilog-A model, and the logic and flow rows. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is the voltage across the mixer load over the voltage at the RFIN pin, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
