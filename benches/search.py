@@ -1,6 +1,6 @@
 import numpy as np
 
-from siblna_bench import emit, main, search_result
+from siblna_bench import LONG_RUN_S, emit, main, search_result
 from siblna_meas import search as sar
 from siblna_meas.spice import SpiceError
 
@@ -10,7 +10,7 @@ GUARD = 2e-9
 
 
 def measure(corner):
-    corner.run("search")
+    corner.run("search", timeout_s=LONG_RUN_S)
     vectors = corner.raw("search.raw")
     t = vectors["time"]
 

@@ -70,7 +70,7 @@ Two earlier runs of the same configuration missed. At ss, 1.71 V and 85 C with h
 IREF tolerance
 --------------
 
-The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range, at ff, 1.71 V, 85 C with low R and C also at 20 uA, and at ss, 1.71 V, 85 C with low R and C, which needs the most current of all, at 18 uA. It simulates the four drawn cells from their extracted layouts (capacitance only) with the package, as the whole-circuit run does. The gain figures come from ``signoff run crossings/siblna_iref.toml`` (the second half of make crossings) on the drawing of the commit that carries this table; in that run the search bench ran past ngspice's 900 s at every crossing, on a machine that more than a dozen other runs shared, and its last line was SIGNOFF FAIL siblna_iref for that reason alone. The search figures come from ``signoff sim crossings/siblna_iref.toml search`` at the same six crossings, run afterwards on a quieter machine: it ran six crossings in parallel and then the three that had not finished, and at ff, 1.89 V, -30 C with high R and C and 22 uA ngspice ran past its 900 s in both, so that crossing has no sweep reference, and its code comes from the gain bench's own trim. That miss stands in ``signoff/pending``.
+The search trims the core's current as a multiple of IREF, so an IREF off its 20 uA moves the code that the search finds and uses up trim range at one end. crossings/siblna_iref.toml runs the search and gain benches with IREF at 18 and 22 uA at the two crossings whose codes lie nearest the ends of the range, at ff, 1.71 V, 85 C with low R and C also at 20 uA, and at ss, 1.71 V, 85 C with low R and C, which needs the most current of all, at 18 uA. It simulates the four drawn cells from their extracted layouts (capacitance only) with the package, as the whole-circuit run does. The gain figures come from ``signoff run crossings/siblna_iref.toml`` (the second half of make crossings) on the drawing of the commit that carries this table; in that run the search bench ran past ngspice's 900 s at every crossing, on a machine that more than a dozen other runs shared, and its last line was SIGNOFF FAIL siblna_iref for that reason alone. The search figures come from ``signoff sim crossings/siblna_iref.toml search`` at the same six crossings, run afterwards on a quieter machine: it ran six crossings in parallel and then the three that had not finished, and at ff, 1.89 V, -30 C with high R and C and 22 uA ngspice ran past the 900 s that the bench then gave it in both (it now has 1740 s, and the crossing was not run again), so that crossing has no sweep reference, and its code comes from the gain bench's own trim. That miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -201,3 +201,6 @@ Noise figure on the RC extraction of the RF path
         - 0.204
 
    The present drawing meets 4.2 dB at fast by 0.21 dB and 4.5 dB at the ss crossing by 0.22 dB, and misses the wiring row, which stands in ``signoff/pending``. At fast the wiring terms of more than 0.02 of F are M1's gate G (0.098), VSS in lna_core (0.039) and MF's gate OUT1 (0.025); VCAS (0.011), VBPF (0.010), OUT1 in lna_core (0.006) and VDD (0.006) follow. G's gate path meets its 4 ohm budget (1.74 ohm with 1.06 ohm of poly by hand), and most of its term is M1's gate poly, which Magic lumps at about three times the distributed figure; M1 in 2 um fingers would cut that fourfold but lost 9% of its gm (note above). VSS's term lies mostly in M1's own source contacts and the body path from each finger's p-well to the tap stripes, which Magic also lumps at each finger; with the upper stripe widened and tied twice more it fell from 0.049 to 0.039 over the steps of the table. MF's gate path is 7.15 ohm with its poly against a 10 ohm budget, and its term is its poly lumped the same way.
+
+Search past its time-out
+   In the clean-clone CI run of commit 079a25c the whole-circuit ``search`` bench failed at all three corners: its transient had reached 6.45 of its 7.85 us at tt when ngspice's 900 s ran out, on a machine that the other whole-circuit benches shared. Every other row of that run was met. The drawn rf_buffer (MF in 80 fingers, MS in 50, five RS units) and bias_dac (25 RBD units) had added about 110 extracted devices to a transient that was already near its limit, and the IREF crossings had shown the same time-outs. The search bench now gives ngspice 1740 s, as top and power do, inside the bench's 30 minutes. Shortening the search deck itself is the lasting fix.
