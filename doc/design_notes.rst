@@ -149,22 +149,22 @@ Schematic devices named by a fragment of an expression
    The first contributor list of ``lna_core_rf`` on the schematic named M1 "w' g to x": the shared instance reader took the last word without an equals sign as the model, and xschem writes quoted area expressions with spaces (``ad='int((nf+1)/2) * W/nf * 0.29'``). The reader now drops quoted and braced values before it splits a line.
 
 Follower's gate resistance seen by no row
-   MF was drawn as 20 fingers of 10 um at L 0.25 um, each contacted at one end, about 40 ohm at the gate by hand, and no row judged it: lna_core's noise rows drive a bench-side follower and rf_buffer's configuration had only a gain row. With lna_core and rf_buffer on their RC extractions the whole-circuit nf deck read 4.67 dB at fast against at most 4.5 dB, the follower's gate being the largest wiring term (0.176 of F). MF now has the poly comb of M1, every finger contacted at both ends, first as 40 fingers of 5 um (4.02 ohm of poly by hand), then as 80 fingers of 5 um at L 0.18 um (2.40 ohm; next note). rf_buffer's row ``wiring_follower_gate`` holds the gate path at most 10 ohm with the poly, and its row ``buffer_noise`` the follower's input-referred noise.
+   MF was drawn as 20 fingers of 10 um at L 0.25 um, each contacted at one end, about 40 ohm at the gate by hand, and no row judged it: lna_core's noise rows drive a bench-side follower and rf_buffer's configuration had only a gain row. With lna_core and rf_buffer on their RC extractions the whole-circuit nf deck read 4.67 dB at fast against at most 4.5 dB in the design review's run, the follower's gate being the largest wiring term (0.176 of F). MF now has the poly comb of M1, every finger contacted at both ends, first as 40 fingers of 5 um (4.02 ohm of poly by hand), then as 80 fingers of 5 um at L 0.18 um (2.40 ohm; next note). rf_buffer's row ``wiring_follower_gate`` holds the gate path at most 10 ohm with the poly, and its row ``buffer_noise`` the follower's input-referred noise.
 
 Buffer gain bench without the bias decoupling
-   With MF in 40 fingers, ``buffer_gain`` read -1.210 and -1.217 dB at tt and fast on the RC extraction against at least -1.2 dB. The bench fed VBUF from a bare diode, while the circuit has CBUF (two MIM units) on VBUF in bias_dac, and the 16 fF of wiring from RFOUT to VBUF inside the cell coupled the output into the sink's gate. The bench now copies bias_dac's network (MBD over its degeneration, fed the 40 uA of MH, and CBUF's two units), and the row reads -0.469, -0.518 and -0.471 dB at tt, slow and fast.
+   With MF in 40 fingers, ``buffer_gain`` read -1.210 and -1.217 dB at tt and fast on the RC extraction against at least -1.2 dB (``signoff sim signoff/rf_buffer.toml rf_buffer_ac`` on that drawing, not kept). The bench fed VBUF from a bare diode, while the circuit has CBUF (two MIM units) on VBUF in bias_dac, and the 16 fF of wiring from RFOUT to VBUF inside the cell coupled the output into the sink's gate. The bench now copies bias_dac's network (MBD over its degeneration, fed the 40 uA of MH, and CBUF's two units), and the row reads -0.469, -0.518 and -0.471 dB at tt, slow and fast on the RC extraction in the clean-clone CI run of f56a3f7.
 
 Buffer noise over its budget
-   The plan gives the buffer 0.09 of F - 1 at tt, 0.93 nV/sqrt(Hz) at OUT1 with the core's gain from the source EMF. With MF in 40 fingers of 5 um the RC extraction read 1.445, 1.267 and 1.619 nV/sqrt(Hz) at tt, slow and fast, with VBUF from a bare diode. The sink MS was then degenerated: five res_high_po_5p73 units of L 2.6 um (about 43 ohm, gm RS near 2) under MS widened to 50 fingers of 10 um, so that it keeps more than 50 mV of saturation margin (219 mV at slow over the 64 codes in the headroom bench), and MBD over 25 such units in series, so that the 1:125 ratio holds over the corners (4.87 to 4.95 mA in the sink at the three corners); 1.162, 0.992 and 1.330. MF was then widened to 400 um at L 0.18 um, for more gm at the same 5 mA: 0.887, 0.775 and 1.013, met at tt and slow. At fast MF's channel is 65% of the buffer's added noise and the extracted wiring of OUT1 into its gates, with each finger's poly lumped, 18%, so the row stands in ``signoff/pending`` with its three attempts. On the schematic, 400 um at L 0.18 um reads 0.898 at fast.
+   The plan gives the buffer 0.09 of F - 1 at tt, 0.93 nV/sqrt(Hz) at OUT1 with the core's gain from the source EMF. With MF in 40 fingers of 5 um the RC extraction read 1.445, 1.267 and 1.619 nV/sqrt(Hz) at tt, slow and fast, with VBUF from a bare diode (``signoff sim`` of the bench on that drawing, not kept). The sink MS was then degenerated: five res_high_po_5p73 units of L 2.6 um (about 43 ohm, gm RS near 2) under MS widened to 50 fingers of 10 um, so that it keeps more than 50 mV of saturation margin (219 mV at slow over the 64 codes in the headroom bench of the clean-clone CI run of f56a3f7, on the extracted cells with capacitance only), and MBD over 25 such units in series, so that the 1:125 ratio holds over the corners (4.87 to 4.95 mA in the sink at the three corners); 1.162, 0.992 and 1.330 (``signoff run signoff/rf_buffer.toml`` on that drawing). MF was then widened to 400 um at L 0.18 um, for more gm at the same 5 mA: 0.887, 0.775 and 1.013 on the RC extraction in the clean-clone CI run of f56a3f7, met at tt and slow. At fast MF's channel is 65% of the buffer's added noise and the extracted wiring of OUT1 into its gates, with each finger's poly lumped, 18%, so the row stands in ``signoff/pending`` with its three attempts. On the schematic, 400 um at L 0.18 um reads 0.898 at fast (ngspice on a copy of the bench's fast deck with the schematic's netlist, not kept).
 
 Noise of the core's bias filters in their wiring
-   In the whole-circuit nf deck at fast, with lna_core and rf_buffer on their RC extractions, the wiring of VBPF added 0.029 to F, VDD's 0.028 and VCASP's 0.005; it carried noise into the bleed pair's gates, because the filter capacitors CBF and CCASP sat in the servo's MIM row, far from MB1 and MB2's gates, and their top plates reached VDD on long metal 4. CBF and CCASP now stand in the stack under the VDD bus, whose metal 4 is their top plate, with VBPF on a metal 3 column from MB1's gate riser to CBF's plate and VCASP from MB2's. M2's gate has the poly comb, and the upper tap stripe over M1 is widened and tied to the VSS bus twice more. The core's own bench at fast went from 4.94 to 4.81 dB, VBPF's wiring from 0.029 to 0.010 of F - 1 (the rest is MB1's metal 1 gate bars) and VDD's from 0.030 to 0.0065.
+   In the whole-circuit nf deck at fast, with lna_core and rf_buffer on their RC extractions, the wiring of VBPF added 0.029 to F, VDD's 0.028 and VCASP's 0.005; it carried noise into the bleed pair's gates, because the filter capacitors CBF and CCASP sat in the servo's MIM row, far from MB1 and MB2's gates, and their top plates reached VDD on long metal 4. CBF and CCASP now stand in the stack under the VDD bus, whose metal 4 is their top plate, with VBPF on a metal 3 column from MB1's gate riser to CBF's plate and VCASP from MB2's. M2's gate has the poly comb, and the upper tap stripe over M1 is widened and tied to the VSS bus twice more. The core's own bench at fast, on lna_core's RC extraction, went from 4.94 to 4.81 dB, VBPF's wiring from 0.029 to 0.010 of F - 1 (the rest is MB1's metal 1 gate bars) and VDD's from 0.030 to 0.0065 (``signoff sim signoff/lna_core.toml lna_core_rf --corner fast`` before and after, not kept).
 
 A finger named X0 taken for a kit cell's part
    The first contributor list of ``rf_buffer_ac`` on the RC extraction named a device "xbuf": the noise reader drops the inner parts that the kit's cells add below a placed instance, and it took x0, the inner instance of the kit's resistors, for one of them wherever it stood. Magic names the first device of every extracted cell X0, so one finger of MF was listed apart from the rest, and in the whole circuit the first transistor of each kit buffer cell was folded into the cell. x0 is now dropped only under a resistor's body or heads.
 
 Noise figure on the RC extraction of the RF path
-   ``make nf-rc`` (``signoff run noise/siblna_nf_rc.toml``, outside CI) runs the whole-circuit nf deck with lna_core and rf_buffer on their RC extractions and gm_replica and bias_dac capacitance-only, on the package, at the codes that the whole-circuit run's trims find (13, 6 and 26 at tt, slow and fast, checked again with ``signoff sim signoff/siblna.toml gain`` on the present drawing, and 11 at ss, 1.71 V, 85 C with high R and C, the code that the design review's trim found there on a netlist with each device's fingers merged, not run again here), held without a trim of their own. Its rows are NF at most 4.5 dB at every corner, at most 4.2 dB at fast, and the plan's 0.15 of F for the wiring at fast. Each row below names its drawing. The first row is the design review's reading; the second is the same deck at fast alone, and the others are whole ``make nf-rc`` runs, each on the drawing of the day.
+   ``make nf-rc`` (``signoff run noise/siblna_nf_rc.toml``, outside CI) runs the whole-circuit nf deck with lna_core and rf_buffer on their RC extractions and gm_replica and bias_dac capacitance-only, on the package, at the codes that the whole-circuit run's trims find (13, 6 and 26 at tt, slow and fast, found again in the clean-clone CI run of f56a3f7, and 11 at ss, 1.71 V, 85 C with high R and C, the code that the design review's trim found there on a netlist with each device's fingers merged, not run again here), held without a trim of their own. Its rows are NF at most 4.5 dB at every corner, at most 4.2 dB at fast, and the plan's 0.15 of F for the wiring at fast. Each row below names its drawing. The first row is the design review's reading; the second is the same deck at fast alone, and the others are whole ``make nf-rc`` runs, each on the drawing of the day.
 
    .. list-table::
       :header-rows: 1

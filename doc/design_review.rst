@@ -176,7 +176,7 @@ The four drawn cells were read again on their RC extraction, with every bench on
 Review of the rewired cells
 ---------------------------
 
-The rewired cells were read again with the whole-circuit nf deck on the RC extractions of lna_core and rf_buffer, at the codes that the trims find, and two faults were found (F14 and F15). The figures below come from ``make nf-rc`` (``signoff run noise/siblna_nf_rc.toml``), from ``signoff run signoff/rf_buffer.toml`` and ``signoff run signoff/lna_core.toml``, all on the drawing of the commit that carries this table; the design notes give the steps between.
+The rewired cells were read again with the whole-circuit nf deck on the RC extractions of lna_core and rf_buffer, at the codes that the trims find, and two faults were found (F14 and F15). The noise figures below come from ``make nf-rc`` (``signoff run noise/siblna_nf_rc.toml``, lna_core and rf_buffer on their RC extractions) on the drawing of commit 98132dd, which later commits keep, and the cells' rows from ``signoff run signoff/rf_buffer.toml`` and ``signoff run signoff/lna_core.toml`` on the RC extractions in the clean-clone CI run of f56a3f7; the design notes give the steps between.
 
 .. list-table::
    :header-rows: 1

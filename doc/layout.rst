@@ -242,7 +242,7 @@ The wiring resistance of each heavy and RF path, from the RC extraction, is in t
 Sign-off
 --------
 
-Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures of gm_replica in the table come from the clean-clone CI run of commit 7c81348, which gave the same figures as that of 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it), and the schematic figures beside them from ``signoff sim --schematic`` of the same benches at that commit. The figures of rf_buffer, bias_dac and lna_core come from ``signoff run signoff/CELL.toml`` on the drawing of the commit that carries this table, run before it landed.
+Each drawn cell has a configuration of kind analog with the specification's three corners and rows on the cell alone, and each is extracted with resistance and capacitance (``parasitics = "rc"``). All four pass with zero errors in both the KLayout deck and Magic's rules and an exact LVS match. The configuration of gm_replica also carries a layout fault, MRR drawn with 15 of its 16 fingers, which LVS must report as a size mismatch, and lna_core's carries ``m1_source_narrow``, which its gain row must catch. The figures of gm_replica in the table come from the clean-clone CI run of commit 7c81348, which gave the same figures as that of 247af3c (``signoff run signoff/CELL.toml``; the lock check reads N/A there because the clone has no shared lock folder beside it), and the schematic figures beside them from ``signoff sim --schematic`` of the same benches at that commit. The figures of rf_buffer, bias_dac and lna_core come from the clean-clone CI run of f56a3f7, on their RC extractions.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ Wiring for current and RF
 
 Every net that carries more than about 0.5 mA, and every RF net, is drawn for its current at code 63 and 85 C and for a resistance budget, with cut arrays at every change of layer. The kit's ratings (tech LEF, average at 90 C) are 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, 10.17 mA/um on metal 5, and 0.36, 0.29, 0.48, 0.48 and 2.49 mA for one cut of mcon, via 1, via 2, via 3 and via 4. Magic's resistance extraction takes one contact area as one node, so ``via`` lays a long array in pieces at most 2.5 um long.
 
-The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (for lna_core, its rows in the clean-clone CI runs of 247af3c, 7c81348 and 6a33c5b, which agree; for rf_buffer, its rows in ``signoff run signoff/rf_buffer.toml`` on the drawing of the commit that carries this table; for gm_replica and bias_dac, ``signoff extract`` at 247af3c with the bench run by hand, and bias_dac has changed since only by MBD's degeneration, on no path of the table), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
+The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction (for lna_core, its rows in the clean-clone CI runs of 247af3c, 7c81348 and 6a33c5b, which agree; for rf_buffer, its rows in the clean-clone CI run of f56a3f7; for lna_core the same figures again in that run; for gm_replica and bias_dac, ``signoff extract`` at 247af3c with the bench run by hand, and bias_dac has changed since only by MBD's degeneration, on no path of the table), raised to 85 C with the metal coefficient of the kit's models (3.42e-3/K). Magic joins each device terminal to the drawn metal through the device's own diffusion or poly contacts, local interconnect and, on a gate, part of its poly. The wiring figure shorts that nearest resistor of every terminal, and the figure in brackets keeps it. Each figure is the worst drop from the port (or the feeding devices) to a terminal over the path's current, except the gate path, which is the effective resistance from CIN's plates on G and adds the gate poly by hand. The lna_core figures are rows of ``signoff/lna_core.toml``; the others are printed by the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +386,11 @@ The figures come from ``benches/blocks/wiring.py`` on each cell's RC extraction 
      - 4.75 ohm, plus 2.40 ohm of poly by hand, 7.15 ohm (10.53 as extracted)
      - 10 ohm
 
-The wiring meets every budget, and every net in the table is inside the kit's rating at its current. The last column of MB2's row gives the rating where the budget column of the others gives the resistance budget, since that path's resistance is part of the bleed's. The body tap stripes over M1 and the tied sides of MB2's rings carry only junction leakage. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
+The wiring meets every budget, and every net in the table is inside the kit's rating at its current. In lna_core the bleed filter capacitors take the VDD bus's metal 3 off the left-hand part of the stack and cut 2.4 um slots in its metal 4 over their bottom plates; its metal 5 stays whole, and the RL-to-VDD and bleed figures stand as before (0 ohm and 12.3 mV at 85 C in the clean-clone CI run of f56a3f7). In rf_buffer the sink's 5.5 mA leaves MS's sources on a sheet of metals 2 to 4 as wide as MS, under 0.2 mA/um, and each RS unit's 1.1 mA enters and leaves on a via 1 array over its whole head. The last column of MB2's row gives the rating where the budget column of the others gives the resistance budget, since that path's resistance is part of the bleed's. The body tap stripes over M1 and the tied sides of MB2's rings carry only junction leakage. The contacts inside the devices do not: M1's own diffusion contacts (185 ohm a cut) alone come to about 0.3 ohm, and each res_high_po_5p73 head to about 1.4 ohm for the RL pair, which the kit's resistor model already counts in its end resistance. The replica's legs, MRR and MR have M1's 4 um fingers, so their contact resistance scales with the finger count as M1's does (MR and MRR at 8.9 times M1's for a tenth of its width).
 
 The gate poly by hand: each 4 um finger at L 0.18 um is contacted at both ends by the poly comb, so it has 48.2 x 4 / (12 x 0.18) = 89 ohm of distributed poly and two contacts of 152 ohm (licon) and 9.3 ohm (mcon) in parallel, 170 ohm in all, and 160 fingers give 1.06 ohm. Without the comb the generator contacts each finger at one end only (357 plus 161 ohm), which gives 3.24 ohm. The follower's 5 um fingers at L 0.18 um, combed the same way, have 48.2 x 5 / (12 x 0.18) = 112 ohm of poly and 81 ohm of contacts each, and 80 fingers give 2.40 ohm; MF's earlier 20 fingers of 10 um at L 0.25 um, contacted at one end, gave 48.2 x 40 / 3 + 161 = 804 ohm a finger, about 40 ohm. Magic's RC extraction lumps each finger's poly between its contacts and one gate node, which for M1 reads about three times the distributed figure.
 
-On the RC extraction (``signoff run signoff/lna_core.toml`` on the drawing of the commit that carries this table) the core's gain at 666 MHz is 15.62, 16.76 and 13.98 dB at tt, slow and fast, and its noise figure 3.49, 2.81 and 4.32 dB, and every row is met. The bench's follower is a copy of the drawn one (400 um at L 0.18 um over the degenerated sink), whose gate the rf_buffer rows judge. The noise rows' limits were set at the schematic plus 0.2 dB with the bench's earlier follower (3.51, 2.72 and 4.52 dB); on the present bench the schematic reads 3.15, 2.46 and 4.00 dB (``signoff sim signoff/lna_core.toml lna_core_rf --schematic``), so the extraction costs 0.32 to 0.35 dB, more than those 0.2 dB, and the quieter copy of the follower is part of why the rows are met. At fast 10.5% of F - 1 is the noise of the extracted resistance: the wiring of G 5.9% (most of it M1's gate poly as Magic lumps it, see the gate poly by hand above) and VSS 2.8% lead the wiring in the list that ``lna_core_rf`` prints, after M1 (49%), RF (18%) and the follower (7%). Three recorded steps brought the noise figure down from 3.98, 3.21 and 4.94 dB: CBF and CCASP moved under the VDD bus at the bleed pair's gates, with M2's poly comb (4.81 dB at fast); the upper tap stripe over M1 widened and tied to the bus twice more (4.80 dB at fast); and the bench's copy of the follower and sink brought to the drawn rf_buffer (3.62, 2.88 and 4.52 dB with MF at 200 um and L 0.25 um, then the figures above).
+On the RC extraction (``signoff run signoff/lna_core.toml`` in the clean-clone CI run of f56a3f7) the core's gain at 666 MHz is 15.62, 16.76 and 13.98 dB at tt, slow and fast, and its noise figure 3.49, 2.81 and 4.32 dB, and every row is met. The bench's follower is a copy of the drawn one (400 um at L 0.18 um over the degenerated sink), whose gate the rf_buffer rows judge. The noise rows' limits were set at the schematic plus 0.2 dB with the bench's earlier follower (3.51, 2.72 and 4.52 dB); on the present bench the schematic reads 3.15, 2.46 and 4.00 dB (``signoff sim signoff/lna_core.toml lna_core_rf --schematic``), so the extraction costs 0.32 to 0.35 dB, more than those 0.2 dB, and the quieter copy of the follower is part of why the rows are met. At fast 10.5% of F - 1 is the noise of the extracted resistance: the wiring of G 5.9% (most of it M1's gate poly as Magic lumps it, see the gate poly by hand above) and VSS 2.8% lead the wiring in the list that ``lna_core_rf`` prints, after M1 (49%), RF (18%) and the follower (7%). Three recorded steps brought the noise figure down from 3.98, 3.21 and 4.94 dB: CBF and CCASP moved under the VDD bus at the bleed pair's gates, with M2's poly comb (4.81 dB at fast); the upper tap stripe over M1 widened and tied to the bus twice more (4.80 dB at fast); and the bench's copy of the follower and sink brought to the drawn rf_buffer (3.62, 2.88 and 4.52 dB with MF at 200 um and L 0.25 um, then the figures above). Those step figures come from ``signoff sim signoff/lna_core.toml lna_core_rf`` on the RC extraction of each step's drawing; the runs were not kept.
 
 The gain was first lost to body resistance. Magic extracts each finger's body through the p-well, or the n-wells of the bleed devices, to the guard ring, and the drain junctions couple X into it. With one tap stripe under M1's guard ring the gain was 14.73 dB at tt. The stripe over M1's upper gate row, MB2's two rows with rings tied on three sides, and the stripes' cuts laid in pieces over continuous local interconnect brought it to 15.41 dB. The layout fault ``m1_source_narrow`` (M1's sources on one via 2 cut and a 0.44 um metal 3 track) takes core_gain_tt out of its window and is caught.
 

@@ -53,8 +53,9 @@ def instances(text):
 
 
 def net_of(node):
-    """The net of an extracted node: Magic names a net's other pieces NET__piece."""
-    return node.split("__")[0].lower()
+    """The net that a node of Magic's extraction belongs to, in lower case: Magic names a net's
+    other pieces NET__piece."""
+    return node.lower().partition("__")[0]
 
 
 def wiring_resistors(text):

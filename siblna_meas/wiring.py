@@ -5,7 +5,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
-from siblna_meas.netlist import logical_lines
+from siblna_meas.netlist import logical_lines, net_of
 
 # sheet and cut resistances of the nominal extract style in sky130A.tech, the kit's Magic tech file
 POLY_SHEET = 48.2
@@ -21,11 +21,6 @@ ROLES = {
     "mim": {"top": (0,), "bottom": (1,)},
 }
 NODE_COUNTS = {"fet": 4, "res": 3, "mim": 2}
-
-
-def net_of(node):
-    """The net that a node of Magic's extraction belongs to, in lower case."""
-    return node.lower().partition("__")[0]
 
 
 def kind_of(model):

@@ -159,7 +159,7 @@ def rf_buffer():
               "5 mA sink; wide for a low overdrive, so it stays saturated at slow above the 0.22 V across RS")
     sheet.resistor("r5", "RS", "SS", "VSS", 2.6,
                    "43 ohm in five units, gm RS near 2, cuts the sink's noise current about threefold; "
-                   "1.1 mA a unit, 190 uA/um against the kit's 500", count=5)
+                   "about 1 mA a unit, 190 uA per um of width", count=5)
 
     decoupling(sheet, 4)
     sheet.write("rf_buffer")

@@ -33,7 +33,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 700 -850 0 0 {name=RS[4:0] L=2.6 model=res
 C {devices/lab_pin.sym} 700 -880 0 0 {name=l14 lab=SS}
 C {devices/lab_pin.sym} 700 -820 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 680 -850 0 0 {name=l16 lab=VSS}
-T {43 ohm in five units, gm RS near 2, cuts the sink's noise current about threefold; 1.1 mA a unit, 190 uA/um against the kit's 500} 740 -860 0 0 0.2 0.2 {}
+T {43 ohm in five units, gm RS near 2, cuts the sink's noise current about threefold; about 1 mA a unit, 190 uA per um of width} 740 -860 0 0 0.2 0.2 {}
 T {supply decoupling} 1400 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -1150 0 0 {name=RCD[7:0] L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -1180 0 0 {name=l17 lab=VDD}

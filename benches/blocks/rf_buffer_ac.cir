@@ -12,34 +12,23 @@ rsource SRC OUT1 100
 cmixer RFOUT 0 1p
 rmixer RFOUT 0 1k
 
+* five of bias_dac's 25 RBD units in series
+.subckt rbd5 a b
+xr1 a n1 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr2 n1 n2 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr3 n2 n3 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr4 n3 n4 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xr5 n4 b 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+.ends
+
 * buffer bias
 ibias VDD VBUF 40u
 xdiode VBUF VBUF SB 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
-xrbd0 SB SB1 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd1 SB1 SB2 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd2 SB2 SB3 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd3 SB3 SB4 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd4 SB4 SB5 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd5 SB5 SB6 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd6 SB6 SB7 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd7 SB7 SB8 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd8 SB8 SB9 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd9 SB9 SB10 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd10 SB10 SB11 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd11 SB11 SB12 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd12 SB12 SB13 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd13 SB13 SB14 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd14 SB14 SB15 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd15 SB15 SB16 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd16 SB16 SB17 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd17 SB17 SB18 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd18 SB18 SB19 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd19 SB19 SB20 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd20 SB20 SB21 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd21 SB21 SB22 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd22 SB22 SB23 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd23 SB23 SB24 0 sky130_fd_pr__res_high_po_5p73 l=2.6
-xrbd24 SB24 0 0 sky130_fd_pr__res_high_po_5p73 l=2.6
+xrbd0 SB SB1 rbd5
+xrbd1 SB1 SB2 rbd5
+xrbd2 SB2 SB3 rbd5
+xrbd3 SB3 SB4 rbd5
+xrbd4 SB4 0 rbd5
 xcbuf1 VBUF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbuf2 VBUF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -61,11 +61,11 @@ The model is described in `doc/model.md`, the logic's testbenches and flow in `d
 
 Every whole-circuit bench (top, trim, gain, s11, nf, stability, power, search and gain_drift) runs the die on the package model in `spice/package.spice`: 1 nH and 0.1 ohm on VDD, 0.2 nH and 0.05 ohm on VSS (an exposed pad or several down-bonds), and 1 nH with a 0.2 pF pad on RFIN. The mixer load returns to the die's VSS, and gain is taken across it from the RFIN pin. lna_core and rf_buffer carry 182 pF of MOS decoupling from VDD to VSS in 24 units, each damped by two 107 ohm resistors, which places the supply resonance with the VDD wire near 380 MHz with a Q near 1. The model bench and the linearity check still run on an ideal supply.
 
-The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. On its RC extraction lna_core meets its gain rows (15.62, 16.76 and 13.98 dB at tt, slow and fast) and its noise figure rows (3.49, 2.81 and 4.32 dB against 3.71, 2.92 and 4.72), and rf_buffer its gain and follower gate rows, while its noise row misses at fast (1.013 against at most 0.93 nV/sqrt(Hz)) and stands in `signoff/pending` (`signoff run` of each cell's configuration on the drawing of the commit that carries this text). `make nf-rc` runs the whole-circuit noise figure with lna_core and rf_buffer on their RC extractions, at the codes that the trims find, outside CI; its figures are in `doc/design_notes.rst`, "Noise figure on the RC extraction of the RF path". The run of 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` but one, `gain_drift`, which ran past its time-out (doc/design_notes.rst, "Whole-circuit run past its time-outs"); the run of 6a33c5b met them all and took 88 minutes, over the 45 that CI aims at.
+The drawn cells are wired for their currents and extracted with resistance in their own configurations; the wiring table and the rows that remain open are in `doc/layout.rst`. On its RC extraction lna_core meets its gain rows (15.62, 16.76 and 13.98 dB at tt, slow and fast) and its noise figure rows (3.49, 2.81 and 4.32 dB against 3.71, 2.92 and 4.72), and rf_buffer its gain and follower gate rows, while its noise row misses at fast (1.013 against at most 0.93 nV/sqrt(Hz)) and stands in `signoff/pending` (each cell's own configuration on its RC extraction, in the clean-clone CI run of f56a3f7, whose last line was SIGNOFF PASS siblna). `make nf-rc` runs the whole-circuit noise figure with lna_core and rf_buffer on their RC extractions, at the codes that the trims find, outside CI; its figures are in `doc/design_notes.rst`, "Noise figure on the RC extraction of the RF path". The run of 247af3c, the last with RST_N released at 2 us, met every row of `signoff/siblna.toml` but one, `gain_drift`, which ran past its time-out (doc/design_notes.rst, "Whole-circuit run past its time-outs"); the run of 6a33c5b met them all and took 88 minutes, over the 45 that CI aims at.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/siblna.toml` of commit 6a33c5b, with the package and the decoupling, made by `.ci/run` on a clean clone with an empty HOME (its last line was SIGNOFF PASS siblna; later commits change a noise-list reader, the drawing script's piece splitter, which writes the same GDS, the way the top bench passes its tone start, and documents, and then redraw rf_buffer with MF at 400 um and L 0.18 um over a degenerated sink, bias_dac with MBD degenerated to match, and lna_core with its bias filter capacitors under the VDD bus, so that the buffer's gain, the trimmed gain and the noise figure of the present drawing differ from the table: the trims still land at codes 13, 6 and 26, and the gain reads 16.23 to 16.38, 16.29 to 16.40 and 15.93 to 16.16 dB at tt, slow and fast against the table's 16.02 to 16.15, 16.16 to 16.27 and 15.69 to 15.89, from `signoff sim signoff/siblna.toml gain` at each corner on that drawing, with the buffer's sink at 4.83 mA at tt from its headroom bench), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense, except the IIP3 and model rows, which come from the Verilog-A model, and the logic and flow rows. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is the voltage across the mixer load over the voltage at the RFIN pin, after the transistor search with the logic.
+Every figure below comes from one `signoff run signoff/siblna.toml` of commit 6a33c5b, with the package and the decoupling, made by `.ci/run` on a clean clone with an empty HOME (its last line was SIGNOFF PASS siblna; later commits change a noise-list reader, the drawing script's piece splitter, which writes the same GDS, the way the top bench passes its tone start, and documents, and then redraw rf_buffer with MF at 400 um and L 0.18 um over a degenerated sink, bias_dac with MBD degenerated to match, and lna_core with its bias filter capacitors under the VDD bus, so that the buffer's gain, the trimmed gain and the noise figure of the present drawing differ from the table: in the clean-clone CI run of f56a3f7 the trims still land at codes 13, 6 and 26, the gain reads 16.23 to 16.38, 16.29 to 16.40 and 15.93 to 16.16 dB at tt, slow and fast against the table's 16.02 to 16.15, 16.16 to 16.27 and 15.69 to 15.89, the noise figure 3.21, 2.80 and 3.57 dB against 3.42, 2.94 and 3.87, and the buffer's sink carries 4.83 mA at tt against 5.40; those figures, like the table's, come from the extracted cells with capacitance only and so do not see the wiring's resistance, whose effect on the noise figure `make nf-rc` records), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.71 V, -30 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C), and 30 mismatch samples at tt. The four drawn cells (lna_core, rf_buffer, bias_dac, gm_replica) are simulated from their extracted layouts (capacitance only) and the comparator and kit buffers from their schematics, so every figure is from the extracted layout in that sense, except the IIP3 and model rows, which come from the Verilog-A model, and the logic and flow rows. The project's command benches print their own figures, which signoff's table labels "on the schematic" because it cannot see which netlist a command used. Gain is the voltage across the mixer load over the voltage at the RFIN pin, after the transistor search with the logic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
